@@ -1,0 +1,71 @@
+* ------------------------------------------------------------------
+* wt_int1.spice  first integrator, floating inverter amplifier with CLS
+* ------------------------------------------------------------------
+* Junction areas are left at zero so the kit model derives them from w and ng.
+* Wire loads are estimates (cparasitic) until the block is drawn.
+
+.subckt wt_int1 inp inn vcm outp outn p1 p1b p2 p2b e1 e1b n1 n1b pdi pdib avdd avss
+
+* ---------------------------------------------------------------- sampling and integrating capacitors
+* Top plate (PLUS) faces the amplifier input, the bottom plate the driven side.
+xcsp  gp   inp  cap_cmim w=36.5u l=36.5u   $ Cs1 2 pF, sets kT/C near 9 uV in band
+xcsn  gn   inn  cap_cmim w=36.5u l=36.5u   $ Cs1 2 pF
+xcip  gp   outp cap_cmim w=73u   l=73u     $ Ci1 8 pF, a1 = Cs1/Ci1 = 0.25
+xcin  gn   outn cap_cmim w=73u   l=73u     $ Ci1 8 pF
+
+* ---------------------------------------------------------------- input reset (bottom-plate sampling)
+xrgpn gp   p1   vcm  avss sg13_lv_nmos w=0.6u l=0.13u  $ small, charge injection under 0.3 fC
+xrgpp gp   p1b  vcm  avdd sg13_lv_pmos w=0.6u l=0.13u  $ PMOS half keeps the TG on at 1.14 V
+xrgnn gn   p1   vcm  avss sg13_lv_nmos w=0.6u l=0.13u  $ mirror of the p side
+xrgnp gn   p1b  vcm  avdd sg13_lv_pmos w=0.6u l=0.13u  $ mirror of the p side
+
+* ---------------------------------------------------------------- reservoir
+xcres rt   rb   cap_cmim w=115u l=115u     $ Cres1 20 pF, shared by both inverters
+xchp  rt   p1b  avdd avdd sg13_lv_pmos w=1u l=0.13u    $ 20 pF in about 50 ns, small enough to limit the AVDD inrush
+xchn  rb   p1   avss avss sg13_lv_nmos w=0.5u l=0.13u  $ matches the top-plate recharge
+xcop  st   p2b  rt   avdd sg13_lv_pmos w=16u l=0.13u   $ low series resistance at the start of amplification
+xcon  sb   p2   rb   avss sg13_lv_nmos w=8u l=0.13u    $ same for the NMOS sources
+
+* ---------------------------------------------------------------- inverters
+* PMOS wells sit on the floating source node, never on AVDD.
+xmpp  vop  gp   st   st   sg13_lv_pmos w=8u l=6u ng=2  $ 48 um2 for offset, long L for intrinsic gain
+xmnp  vop  gp   sb   avss sg13_lv_nmos w=8u l=6u ng=2  $ 48 um2 for offset
+xmpn  von  gn   st   st   sg13_lv_pmos w=8u l=6u ng=2  $ matched to xmpp
+xmnn  von  gn   sb   avss sg13_lv_nmos w=8u l=6u ng=2  $ matched to xmnp
+
+* ---------------------------------------------------------------- correlated level shifting
+* Estimate: vo drives out directly and Ccls stores out - vcm.
+* Level shift: Ccls sits between vo and out, so vo settles back near vcm.
+xccp  outp ap   cap_cmim w=63.2u l=63.2u   $ Ccls1 6 pF, lambda near 0.75 in level shift
+xccn  outn an   cap_cmim w=63.2u l=63.2u   $ Ccls1 6 pF
+xsepn vop  e1   outp avss sg13_lv_nmos w=1u l=0.13u    $ estimate path, carries the main charge
+xsepp vop  e1b  outp avdd sg13_lv_pmos w=1u l=0.13u
+xsenn von  e1   outn avss sg13_lv_nmos w=1u l=0.13u
+xsenp von  e1b  outn avdd sg13_lv_pmos w=1u l=0.13u
+xsapn ap   e1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u  $ Ccls plate to vcm in estimate
+xsapp ap   e1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
+xsann an   e1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u
+xsanp an   e1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
+xslpn ap   n1   vop  avss sg13_lv_nmos w=0.5u l=0.13u  $ Ccls plate to vo outside estimate
+xslpp ap   n1b  vop  avdd sg13_lv_pmos w=0.5u l=0.13u
+xslnn an   n1   von  avss sg13_lv_nmos w=0.5u l=0.13u
+xslnp an   n1b  von  avdd sg13_lv_pmos w=0.5u l=0.13u
+
+* ---------------------------------------------------------------- power-down
+xpdpn gp   pdi  outp avss sg13_lv_nmos w=0.3u l=0.13u  $ shorts Ci1, speed is irrelevant
+xpdpp gp   pdib outp avdd sg13_lv_pmos w=0.3u l=0.13u
+xpdnn gn   pdi  outn avss sg13_lv_nmos w=0.3u l=0.13u
+xpdnp gn   pdib outn avdd sg13_lv_pmos w=0.3u l=0.13u
+
+* ---------------------------------------------------------------- wire loads
+xwgp  gp   avss cparasitic c=10f
+xwgn  gn   avss cparasitic c=10f
+xwop  vop  avss cparasitic c=8f
+xwon  von  avss cparasitic c=8f
+xwap  ap   avss cparasitic c=5f
+xwan  an   avss cparasitic c=5f
+xwst  st   avss cparasitic c=15f
+xwsb  sb   avss cparasitic c=15f
+xwotp outp avss cparasitic c=15f
+xwotn outn avss cparasitic c=15f
+.ends wt_int1

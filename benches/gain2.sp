@@ -1,0 +1,63 @@
+gain2: second integrator DC gain over a 0.6 Vpp differential output swing
+* ------------------------------------------------------------------
+* gain2.sp  int2 clocked, input stepped across the swing
+* ------------------------------------------------------------------
+* int2 runs on the real clock generator and drives its real load, the
+* feedforward sum. Its input stands for v1 and is driven from gen/gain2.inc
+* through 1 kohm, moving 1 us into phase 1. The output is
+* stepped from -0.3 V to +0.3 V in nine levels, each held for four periods
+* with no charge, so the floating common mode settles before the level is
+* read. 50 ns before phase 1 ends (p1 falls), vout = v2p - v2n and the
+* amplifier input vg = gp - gn are read; the gain is the smallest ratio of
+* their changes between adjacent levels.
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-15
+.include benches/gen/gain2.inc
+
+* ---------------------------------------------------------------- supplies and references, ramped from 0 V
+vavdd avdd  0 pwl(0 0 2u {vdd})
+vvcm  vcm   0 pwl(0 0 2u {vcm})
+
+* ---------------------------------------------------------------- clock and power-down
+vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
+rclk  clkx  clk  50
+vpd   pdx   0 pwl(0 0 2u {vdd} 6u {vdd} 6.001u 0)
+rpd   pdx   pd   1k
+xclk  clk pd p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b
++     sj sjb stb vw vwb dac dacb pdi pdib avdd 0 wt_clkgen
+
+* ---------------------------------------------------------------- integrator and its load
+rip   ipx   v1p  1k
+rin   inx   v1n  1k
+xint2 v1p v1n vcm v2p v2n p1 p1b p2 p2b p2d p2db e2 e2b n2 n2b pdi pdib avdd 0 wt_int2
+xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
+
+.save v(v2p) v(v2n) v(xint2.gp) v(xint2.gn) v(p1) v(avdd)
+.tran 20n {tstop} uic
+
+.control
+run
+let vout = v(v2p) - v(v2n)
+let vg = v(xint2.gp) - v(xint2.gn)
+let phase = v(p1)/v(avdd)
+let level = 0
+let lowest = 1e12
+while level < 9
+  let edge = 9 + 5*level
+  meas tran phase_end when phase=0.5 fall=$&edge
+  let at = phase_end - 50e-9
+  meas tran vout_now find vout at=$&at
+  meas tran vg_now find vg at=$&at
+  if level > 0
+    let ratio = abs((vout_now - vout_last)/(vg_now - vg_last))
+    if ratio < lowest
+      let lowest = ratio
+    end
+  end
+  let vout_last = vout_now
+  let vg_last = vg_now
+  let level = level + 1
+end
+let gain_db = 20*log10(lowest)
+print gain_db
+.endc
+.end

@@ -1,0 +1,168 @@
+.. ------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ------------------------------------------------------------------
+
+Design notes
+============
+
+1. Integrators
+--------------
+
+1.1 Sampling plate moved before the input reset
+   A first int1 bench moved the Cs1 plate 10 ns before the input reset closed.
+   The plate step coupled onto the floating amplifier input, the output node
+   followed it through Ci1 into its load, and each period lost about 4 % of its
+   charge. Fix: a top-plate switch must close only after the input reset, so the
+   first integrator's plate follows p1d and the second integrator's plate
+   switch uses p2d. The remaining shortfall of 1.7 % hits input and DAC charge
+   alike and does not move the DC code.
+
+1.2 Gain read through the floating common mode
+   The FIA has no common-mode feedback. After large output steps its common
+   mode relaxes over a few periods and drags the amplifier input with it, so
+   an incremental gain read one or two periods after a step came out 10 dB low
+   (51 dB at ss against 63 dB once settled). Fix: the gain benches hold every
+   output level for four periods before reading it.
+
+1.3 Low gain at the swing ends at ff
+   With 2 um inverters and a 3 pF level-shift capacitor, int1 gave 52 dB at
+   the +-0.3 V ends of the swing at ff_1v26_85c. The reservoir collapses to
+   about Vtn + Vtp, which is lowest hot and fast, and the estimate gain falls
+   with the headroom. Fix: L = 6 um for intrinsic gain (the kit's inverter gain
+   is 65 at tt and 52 at ff for L = 6 um) and Ccls1 = 6 pF, which raises the
+   level-shift feedback ratio to about 0.75. Scratch runs then gave 64, 63 and
+   58 dB at tt, ss and ff.
+
+1.4 Loop gain read through feedthrough
+   Deriving the loop gain from the closed-loop response alone, T = r/(1 - r),
+   gave a 46 degree margin in the level-shift phase. The capacitive path from
+   the sampling plate through Ci1 to the output is not small there, because the
+   output is held only through Ccls. Fix: the general feedback theorem with a
+   copy whose amplifier is nulled (both reservoir plates on vcm) for the
+   feedthrough. A scratch copy of int1 with a voltage injection between the
+   input node and the inverter gates gave 128 and 102 degrees against 119 and
+   93 degrees from the bench, at tt.
+
+1.5 Reservoir recharge inrush
+   The first reservoir recharge switches (4 um and 2 um) drew milliampere
+   spikes from AVDD at every phase start. Fix: 1 um and 0.5 um, about 50 ns of
+   RC, which still recharges the reservoir many times over in a 2 us phase.
+
+1.6 Common-mode drift of the integrator outputs
+   The FIA has no common-mode feedback. With a fixed 0.4 pF capacitor to vcm as
+   its load, int2's output common mode climbed 3 to 4 mV a period and the gain
+   at ff fell to 43 dB on one side of the swing. The gain benches were moved to
+   the real clock generator and the real next-stage cells, whose capacitors are
+   reset every period. gain1 (tt_1v20_27c, schematic) still shows int1's output
+   common mode falling from 553 mV to 433 mV over 40 periods, about 3 mV a
+   period, and the lowest gain is 42.8 dB, at the positive end of the swing.
+   The drift is not mended yet: the integrators need a common-mode reset or
+   feedback that does not disturb the differential state. int1_dc_gain and
+   int2_dc_gain stay in signoff/pending until then.
+
+2. DAC switches
+---------------
+
+2.1 Reference short through swapped gates
+   The whole-modulator power run showed 17.8 uW drawn from VREFP and 5.9 uW
+   returned into VREFN, a static 20 uA. The two NMOS switches to VREFN had
+   their gate signals swapped, so a plate was tied to VREFP and VREFN at once
+   whenever the DAC was on. Fix: each NMOS takes the gate of its own plate.
+
+3. Benches and simulation
+-------------------------
+
+3.1 No operating point in power-down
+   In power-down every reservoir, level-shift plate and amplifier input is held
+   only by capacitors and open switches, and ngspice found no operating point
+   (gmin and source stepping failed). Fix: the whole-modulator benches start at
+   0 V with uic and ramp the supplies, references and inputs in 2 us with
+   power-down held, as a real power-up does.
+
+3.2 Timestep too small on nodes with almost no capacitance
+   Whole-modulator runs stopped with "timestep too small" on strobe and DAC
+   edges. ngspice named whichever driven node converged worst (avdd, refp, clk,
+   vinp, pd), so the supply and reference impedances were suspected first and
+   the benches now take AVDD and the references straight from their sources.
+   The stops followed the event, not the node: they fell where the clock
+   generator's weak ramp detectors switch, and those detector outputs carried
+   no capacitance but their own junctions. With 3 fF estimated wire loads on
+   them and on the other uncapped internal nets of the clock generator, the
+   failing case ran through. A floor of 1 fF on every node (ngspice option
+   cshunt) took runs further still, but whole-modulator runs at
+   tt_1v20_27c still stop: at 381 us (reltol 1e-3) and 135 us (reltol 1e-4),
+   named on node pd. This is not mended; the dc rows stay in signoff/pending.
+
+3.3 CPU time
+   A whole-modulator run at tt_1v20_27c (reltol 1e-3, cshunt 1 fF) took 500 s
+   of CPU for 381 us of the 555 us window, about 1.3 s per simulated
+   microsecond, so a complete dc run would take about 12 minutes against the
+   5 minutes planned. The clock generator alone takes 56 s for 200 us, a third
+   of the total. The dc rows need 30 such runs; on 8 cores they alone would
+   take about 45 minutes of CI, past the 30 minute aim. The locked windows are
+   not shortened. The time of a whole signoff run is recorded in the README
+   once it is measured.
+
+4. Comparator
+-------------
+
+4.1 Balanced latch that never decides
+   In the modulator the first StrongARM held setb and resetb together at
+   0.566 V through the whole 250 ns strobe for an input near zero. Its weak
+   tail (0.5/0.5 um) and strong latch PMOS (2 um) left a balanced point with
+   loop gain below one, so the SR latch kept its old state. With a strong tail
+   and 1 um latch devices the latch still sat on its balanced point in
+   simulation, at 7 mV of input: the first step after the strobe edge was
+   2.4 ns, far longer than the latch's regeneration time, and the implicit
+   integration damps the unstable mode at such steps. Fix: a 1 um/0.13 um tail,
+   1 um/0.25 um latch devices and 41 fF on each latch node, which puts the
+   regeneration time near a few ns, well inside the 250 ns decision window.
+
+4.2 Offset and hysteresis from the SR latch
+   A NAND latch straight on the StrongARM outputs gave -1 mV offset and more
+   than 1 mV hysteresis, from its uneven power-up sizing and state-dependent
+   load. Fix: isolation inverters between the StrongARM and the latch, which
+   switch late (weak long PMOS) so set and reset are never high together.
+
+5. Clock generator
+------------------
+
+5.1 Parameter name clashing with a function
+   An instance parameter named ln broke ngspice, which reads it as the
+   logarithm. Fix: nlength and plength.
+
+5.2 Level shift and phase 2 ending together
+   l1 and p2 both ended on the clock edge, 0.3 ns apart. Fix: the divider's qb
+   falls slowly (weak long NMOS and 33 fF), so p2 ends 8.5 to 11 ns after l1.
+
+5.3 Short guard after the estimate
+   l1 and n1 rose only 4 ns after e1 fell. Fix: a larger capacitor on the
+   delayed copy of the divider's master latch.
+
+5.4 Strobe delay spread
+   A detector on a rising RC ramp spread the strobe delay by about 35 %,
+   because its trip point followed the NMOS threshold. A falling ramp with a
+   weak-PMOS detector cancels about half of the rppd and MIM spread. At crossed
+   corners (ss transistors with best-case passives, ff with worst-case) the
+   strobe still falls at 38.6 and 64.6 ns, outside the 40 to 60 ns aim, with
+   the sum joined 17 ns before it and a 204 ns decision window left.
+
+5.5 Divider leaving reset in phase 2
+   The divider leaves reset in its phase-2 state, so p2 and sj would fire
+   before the first phase 1. Fix: a run latch, set by a delayed p1, holds p2,
+   sj and n1.
+
+6. Bootstrapped switch
+----------------------
+
+6.1 Input pulled down at turn-off
+   The first sizing grounded the boot capacitor's bottom plate while the
+   switch was still on, which pulled the input pin down by about 90 mV and left
+   a 27 mV step on the sampling plate. Fix: a weak bottom-plate NMOS (0.5 um)
+   and a strong discharge pair (3 um each), which cut the step to 5 to 10 mV.
+
+6.2 Bottom plate below ground at turn-on
+   The floating boot capacitor dipped to -0.3 V while the gate charged. Fix: a
+   slower boost PMOS (0.5 um), so the input-side NMOS clamps the bottom plate;
+   the worst forward bias is now 0.22 V for under 0.1 ns.
+

@@ -1,0 +1,115 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was read by reviewers with no part in it, against the specification
+only. Each finding below gives the failing case, its severity, what was done
+and the test or run that covers it. Benches are named as in
+``signoff/wasp_tally.toml``; "pending" means the covering part is not built and
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - kT/C noise written as sqrt(2 * 4kT/(Cs1 * OSR)) gives 12.6 uV, not 8.9 uV at 85 C.
+     - minor
+     - Formula sqrt(4kT/(Cs1 * OSR)) with Cs1 = 2 pF per side.
+     - Model noise estimate (pending with the model).
+   * - 2
+     - A 40 uV noise budget cannot give 78 dB; a -6 dBFS tone allows 26.7 uV rms in all.
+     - serious
+     - Budget split into kT/C 8.9 uV, FIA1 at most 9 uV, quantisation about 15 uV.
+     - .noise of int1 at ff_1v26_85c and the model_sndr row (pending with the model).
+   * - 3
+     - The first FIA offset is not cancelled; 5 mV sigma gives 0.8 % FS and fails dc_error_corners.
+     - serious
+     - Input inverters of 8 um x 6 um (48 um2 each), input-referred pair sigma near 0.5 mV by
+       the kit's mismatch parameters; matched switches on both sides.
+     - dc_error_corners with 3 mismatch samples at every corner.
+   * - 4
+     - Reservoirs written per side; a FIA shares one reservoir between its two inverters.
+     - minor
+     - One Cres per FIA: 20 pF (int1) and 10 pF (int2).
+     - gain1, gain2, step1, step2.
+   * - 5
+     - With a1 = 0.5 the first integrator swings beyond the 0.6 Vpp of the gain row.
+     - serious
+     - a1 = 0.25 (Ci1 8 pF), c1 = 4, c2 = 8, Cx : Cv1 : Cv2 = 1 : 4 : 8. An ideal loop
+       of these equations keeps v1 within 0.43 FS at -6 dBFS.
+     - gain1 over -0.3 to +0.3 V; dc rows.
+   * - 6
+     - A one-bit loop gives 83 to 84 dB SQNR at -6 dBFS, so a 95 dB coefficient gate cannot pass.
+     - serious
+     - Gate at 83 dB; the ideal loop of the built coefficients gives 84.4 dB.
+     - Model ideal-SQNR test (pending with the model).
+   * - 7
+     - CPU time of 39 whole-modulator runs could miss the 30 minute aim.
+     - serious
+     - Measured per run and recorded; step controls and device count kept low.
+     - CPU times in design_notes.rst.
+   * - 8
+     - FIA2 level shift settles only 1.6 to 2.6 nepers with Cres2 5 pF and a 1.6 to 2.6 pF load.
+     - serious
+     - Cres2 10 pF; Ccls2 1.3 pF, twice the level-shift load, for gain; the estimate load
+       is about 2 pF.
+     - gain2 over the swing, stab2.
+   * - 9
+     - Model agreement: the sinc2 residue alone moves the code by up to 0.2 % FS.
+     - serious
+     - Model takes FIA1 offset and Cs1/Ci1 of the same sample and corner.
+     - model_agreement (pending with the model).
+   * - 10
+     - Cv1 tracking v1 through all of phase 2 holds only part of v1(n-1) at the strobe.
+     - serious
+     - Cv1 tracks in the level-shift half of phase 2 only (l1) and is released with p2.
+     - dc rows; clkgen_phase_order (l1 never high while the sum is joined).
+   * - 11
+     - A 1.2 mV offset on mismatch samples reaches the code while the model carries none.
+     - serious
+     - The model is to add each sample's integrator offsets (pending).
+     - model_agreement on samples (pending with the model).
+   * - 12
+     - A strobe inside phase 2 met the comparator reset and Cv1 tracking.
+     - serious
+     - Decide window: sum joined after p1 falls, strobe 40 to 60 ns later, comparator reset
+       and DAC only from the DAC edge about 300 ns into phase 2.
+     - clkgen_phase_order and clkgen_gap at all three corners; dc rows.
+   * - 13
+     - An AVDD step also couples through clock drivers, wells and the DAC switches.
+     - minor
+     - step1 and step2 keep the clock generator, DAC switches and every driver on the stepped AVDD.
+     - step1, step2, and their mismatch rows.
+   * - 14
+     - After a 1.3x full-scale burst the loop recovers only if the integrators clip.
+     - minor
+     - Amplifier clipping is relied on and must be benched.
+     - Overload-recovery run (pending).
+   * - R1
+     - 400 Hz ripple enters when Cres1 recharges to AVDD, so each amplification starts from
+       another reservoir voltage and the uncancelled FIA1 offset moves with it; a 5 mV/V
+       slope gives a -75.6 dBFS spur while the step rows see almost nothing.
+     - serious
+     - step1 compares the output also one period after the step, once the reservoir has
+       recharged at the new level. The clocked FIA1 offset at two AVDD levels with mismatch
+       becomes the model's ripple input when the model is built.
+     - step1 (second period compared); fia1_ripple_offset and model_ripple_spur (pending).
+   * - R2
+     - The supply-step rows run on a perfectly matched circuit, where common-mode coupling
+       cancels exactly.
+     - serious
+     - Project rows are to hold the same 1 mV with three fixed-seed mismatch samples at
+       every corner and both AVDD edges, once step1 and step2 run at every corner.
+     - step_mismatch_rows (pending).
