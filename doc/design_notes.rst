@@ -55,7 +55,8 @@ Design notes
    the real clock generator and the real next-stage cells, whose capacitors are
    reset every period. gain1 (tt_1v20_27c, schematic) still shows int1's output
    common mode falling from 553 mV to 433 mV over 40 periods, about 3 mV a
-   period, and the lowest gain is 42.8 dB, at the positive end of the swing.
+   period, and the lowest gain is 42.9 dB at tt (46.5 dB at ss, 37.8 dB at
+   ff), at the positive end of the swing.
    The drift is not mended yet: the integrators need a common-mode reset or
    feedback that does not disturb the differential state. int1_dc_gain and
    int2_dc_gain stay in signoff/pending until then.
@@ -93,15 +94,24 @@ Design notes
    tt_1v20_27c still stop: at 381 us (reltol 1e-3) and 135 us (reltol 1e-4),
    named on node pd. This is not mended; the dc rows stay in signoff/pending.
 
-3.3 CPU time
+3.3 Operating points of the loop-gain benches
+   In stab1 and stab2 the static copies reach their operating point only by
+   ngspice's transient fallback, which signoff reports as a note. Their
+   reservoir plates are held by sources and a 10 Gohm path sets each amplifier
+   input, so no node floats, but the operating point is not confirmed by a
+   plain DC solution.
+
+3.4 CPU time
    A whole-modulator run at tt_1v20_27c (reltol 1e-3, cshunt 1 fF) took 500 s
    of CPU for 381 us of the 555 us window, about 1.3 s per simulated
    microsecond, so a complete dc run would take about 12 minutes against the
    5 minutes planned. The clock generator alone takes 56 s for 200 us, a third
    of the total. The dc rows need 30 such runs; on 8 cores they alone would
    take about 45 minutes of CI, past the 30 minute aim. The locked windows are
-   not shortened. The time of a whole signoff run is recorded in the README
-   once it is measured.
+   not shortened. A whole signoff run of signoff/wasp_tally.toml on 8 cores,
+   with most dc runs stopping early, took 1169 s for its rows and about
+   28 minutes for .ci/run in all. Complete dc runs would take it past the
+   30 minute aim.
 
 4. Comparator
 -------------

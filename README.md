@@ -36,9 +36,9 @@ Each figure names its bench; all are schematic, tt_1v20_27c unless the row says 
 
 | figure | value | specification | bench, corner, view |
 |---|---|---|---|
-| DC code error at -0.5, 0, +0.5 FS | not measured: runs stop before 136 periods | at most 0.5 % FS | dc, tt, schematic |
+| DC code error at -0.5, 0, +0.5 FS | 1.35 % FS at -0.5 FS; the 0 and +0.5 FS runs stop before 136 periods | at most 0.5 % FS | dc, tt, schematic |
 | analog power | not measured: run stops at 73 us | at most 20 uW | power, tt, schematic |
-| int1 lowest gain over 0.6 Vpp | 42.8 dB | at least 55 dB | gain1, tt, schematic |
+| int1 lowest gain over 0.6 Vpp | 42.9 dB (46.5 at ss, 37.8 at ff) | at least 55 dB | gain1, all three corners, schematic |
 | int2 lowest gain over 0.6 Vpp | 48.9 dB (59.7 at ss, 42.5 at ff) | at least 55 dB | gain2, all three corners, schematic |
 | int1 output change, 100 mV AVDD step | 0.26 mV up, 0.28 mV down (0.55 worst, ss) | at most 1 mV | step1, all three corners, both edges, schematic |
 | int2 output change, 100 mV AVDD step | 0.14 mV up, 0.16 mV down (ss falling: run stops) | at most 1 mV | step2, all three corners, both edges, schematic |
