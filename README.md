@@ -50,7 +50,7 @@ Each figure names its bench; all are schematic, tt_1v20_27c unless the row says 
 | DAC edge after phase 2 starts | 295 ns | 200 to 500 ns | clkgen, tt, schematic |
 | clock generator power | 1.86 uW | at most 4 uW | clkgen, tt, schematic |
 | bootstrapped switch on-resistance | 120 ohm (144 worst, ss) | under 300 ohm | bootsw, all three corners, schematic |
-| comparator offset, decision time at 1 mV, power | 0.02 mV, 3.1 ns, 0.07 uW | offset sigma under 5 mV, at most 0.5 uW | comp, tt, schematic |
+| comparator offset without mismatch, decision time at 1 mV, power | 0.02 mV, 3.1 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, schematic |
 
 ## Use
 
