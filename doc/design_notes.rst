@@ -92,7 +92,9 @@ Design notes
    failing case ran through. A floor of 1 fF on every node (ngspice option
    cshunt) took runs further still, but whole-modulator runs at
    tt_1v20_27c still stop: at 381 us (reltol 1e-3) and 135 us (reltol 1e-4),
-   named on node pd. This is not mended; the dc rows stay in signoff/pending.
+   named on node pd. In the sign-off run only the dc run at -0.5 FS
+   (tt_1v20_27c, schematic) completed, with a code error of 1.35 % FS. This
+   is not mended; the dc rows stay in signoff/pending.
 
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
