@@ -30,8 +30,8 @@ Design notes
    about Vtn + Vtp, which is lowest hot and fast, and the estimate gain falls
    with the headroom. Fix: L = 6 um for intrinsic gain (the kit's inverter gain
    is 65 at tt and 52 at ff for L = 6 um) and Ccls1 = 6 pF, which raises the
-   level-shift feedback ratio to about 0.75. Scratch runs then gave 64, 63 and
-   58 dB at tt, ss and ff.
+   level-shift feedback ratio to about 0.75. A scratch bench of int1 alone with
+   source-driven phases (schematic) then gave 64, 63 and 58 dB at tt, ss and ff.
 
 1.4 Loop gain read through feedthrough
    Deriving the loop gain from the closed-loop response alone, T = r/(1 - r),
@@ -41,7 +41,7 @@ Design notes
    copy whose amplifier is nulled (both reservoir plates on vcm) for the
    feedthrough. A scratch copy of int1 with a voltage injection between the
    input node and the inverter gates gave 128 and 102 degrees against 119 and
-   93 degrees from the bench, at tt.
+   93 degrees from stab1, both at tt_1v20_27c on the schematic.
 
 1.5 Reservoir recharge inrush
    The first reservoir recharge switches (4 um and 2 um) drew milliampere
