@@ -5,16 +5,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v20_27c
 PYTHON  ?= python3
 
-.PHONY: all dc sim patterns test pytest signoff pending clean
+.PHONY: all deps dc sim patterns test pytest signoff pending clean
 
 all: test
 
+# ---------------------------------------------------------------- Python packages
+# Installed only where missing, so a fresh clone needs no other set-up.
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
+
 # ---------------------------------------------------------------- main job
-dc: patterns
+dc: deps patterns
 	signoff sim signoff/wasp_tally.toml dc --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=gain1
-sim: patterns
+sim: deps patterns
 	signoff sim signoff/wasp_tally.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- generated bench inputs
@@ -25,10 +31,10 @@ benches/gen/gain1.inc: benches/patterns.py
 # ---------------------------------------------------------------- tests and sign-off
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q meas
 
-signoff: patterns pending
+signoff: deps patterns pending
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

@@ -7,16 +7,22 @@ dc: whole modulator on transistors, sinc2 DC code over 128 periods
 * phase 1 starts on the second clock rising edge after it (9 us). 136
 * periods follow; meas/dc_code.py takes the bit of each period from
 * bits.txt and filters the last 128.
+* AVDD comes through 2 ohm and the references and vcm through 20 ohm, as
+* from a board, so DAC and reservoir recharge ripple reach the circuit.
 .options num_threads=1 method=gear reltol=1e-3 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 .param vdiff = '0.6*vin_fs'
 
-* ---------------------------------------------------------------- supplies and references, ramped from 0 V
-vavdd avdd  0 pwl(0 0 2u {vdd})
-vrefp refp  0 pwl(0 0 2u {vrefp})
-vrefn refn  0 pwl(0 0 2u {vrefn})
-vvcm  vcm   0 pwl(0 0 2u {vcm})
+* ---------------------------------------------------------------- supplies and references, board impedances
+vavdd avddx 0 pwl(0 0 2u {vdd})
+ravdd avddx avdd 2
+vrefp refpx 0 pwl(0 0 2u {vrefp})
+rrefp refpx refp 20
+vrefn refnx 0 pwl(0 0 2u {vrefn})
+rrefn refnx refn 20
+vvcm  vcmx  0 pwl(0 0 2u {vcm})
+rvcm  vcmx  vcm  20
 
 * ---------------------------------------------------------------- clock, power-down, input
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)

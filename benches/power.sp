@@ -5,14 +5,20 @@ power: average analog power of the whole modulator
 * Supplies ramp from 0 V in 2 us, power-down is released at 6 us and
 * phase 1 starts at 9 us. After 8 settling periods, power is averaged over
 * the next 16 (41 us to 105 us).
+* AVDD comes through 2 ohm and the references and vcm through 20 ohm, as
+* from a board, so DAC and reservoir recharge ripple reach the circuit.
 .options num_threads=1 method=gear reltol=1e-3 cshunt=1e-15
 .include analog/wt_modulator.spice
 
-* ---------------------------------------------------------------- supplies and references, ramped from 0 V
-vavdd avdd  0 pwl(0 0 2u {vdd})
-vrefp refp  0 pwl(0 0 2u {vrefp})
-vrefn refn  0 pwl(0 0 2u {vrefn})
-vvcm  vcm   0 pwl(0 0 2u {vcm})
+* ---------------------------------------------------------------- supplies and references, board impedances
+vavdd avddx 0 pwl(0 0 2u {vdd})
+ravdd avddx avdd 2
+vrefp refpx 0 pwl(0 0 2u {vrefp})
+rrefp refpx refp 20
+vrefn refnx 0 pwl(0 0 2u {vrefn})
+rrefn refnx refn 20
+vvcm  vcmx  0 pwl(0 0 2u {vcm})
+rvcm  vcmx  vcm  20
 
 * ---------------------------------------------------------------- clock, power-down, input at 0.25 of full scale
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
@@ -28,15 +34,15 @@ xmod  vinp vinn clk pd refp refn vcm d db avdd 0 wt_modulator
 xld   d    0 cparasitic c=20f
 xldb  db   0 cparasitic c=20f
 
-.save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avdd) v(refp) v(refn) v(vcm)
+.save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avddx) v(refpx) v(refnx) v(vcmx)
 .tran 20n 105u uic
 
 .control
 run
-let pavdd = -v(avdd)*i(vavdd)
-let prefp = -v(refp)*i(vrefp)
-let prefn = -v(refn)*i(vrefn)
-let pvcm  = -v(vcm)*i(vvcm)
+let pavdd = -v(avddx)*i(vavdd)
+let prefp = -v(refpx)*i(vrefp)
+let prefn = -v(refnx)*i(vrefn)
+let pvcm  = -v(vcmx)*i(vvcm)
 meas tran avdd_w avg pavdd from=41u to=105u
 meas tran refp_w avg prefp from=41u to=105u
 meas tran refn_w avg prefn from=41u to=105u

@@ -5,11 +5,11 @@
 Design review
 =============
 
-1. Findings
------------
+1. Findings on the plan
+-----------------------
 
 The plan was read by reviewers with no part in it, against the specification
-only. Each finding below gives the failing case, its severity, what was done
+only. Cases C1 and C2 came from a later reading of the plan. Each finding below gives the failing case, its severity, what was done
 and the test or run that covers it. Benches are named as in
 ``signoff/wasp_tally.toml``; "pending" means the covering part is not built and
 stands in ``signoff/pending``.
@@ -97,7 +97,7 @@ stands in ``signoff/pending``.
      - minor
      - Amplifier clipping is relied on and must be benched.
      - Overload-recovery run (pending).
-   * - R1
+   * - C1
      - 400 Hz ripple enters when Cres1 recharges to AVDD, so each amplification starts from
        another reservoir voltage and the uncancelled FIA1 offset moves with it; a 5 mV/V
        slope gives a -75.6 dBFS spur while the step rows see almost nothing.
@@ -106,10 +106,103 @@ stands in ``signoff/pending``.
        recharged at the new level. The clocked FIA1 offset at two AVDD levels with mismatch
        becomes the model's ripple input when the model is built.
      - step1 (second period compared); fia1_ripple_offset and model_ripple_spur (pending).
-   * - R2
+   * - C2
      - The supply-step rows run on a perfectly matched circuit, where common-mode coupling
        cancels exactly.
      - serious
      - Project rows are to hold the same 1 mV with three fixed-seed mismatch samples at
        every corner and both AVDD edges, once step1 and step2 run at every corner.
      - step_mismatch_rows (pending).
+
+2. Findings on the first landing
+--------------------------------
+
+The first transistor landing was read as at a design review and two of its
+runs were repeated (gain1 and the dc run at 0 FS, schematic, tt_1v20_27c).
+The revised timing was then read again by hand. The edge-timed sequence
+replaces the decide window of finding 12. Each finding is listed below with
+its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A dc run at 0 FS stops with "timestep too small" 0.29 us into phase 2, where a
+       200 kohm rppd ramp's weak detector times the DAC edge.
+     - serious
+     - No resistor ramp or slow detector in wt_clkgen. The strobe follows the join through
+       a gate chain and the DAC enable follows the comparator's ready output.
+     - Every dc run of the sign-off completing 136 periods (dc_code.py fails otherwise);
+       clkgen_phase_order at all three corners.
+   * - R2
+     - int1's output common mode falls from 553 to 433 mV over 40 periods and the lowest
+       gain is 42.9 dB at tt (37.8 dB at ff).
+     - serious
+     - A common-mode capacitor on each integrator output, emptied to vcm in the hold phase
+       and connected while the amplifier works, sized from the measured push.
+     - int1_common_mode and int2_common_mode at every corner; int1_dc_gain, int2_dc_gain.
+   * - R3
+     - One dc run takes about 12 minutes of CPU and gain1 6 min 45 s, past CI's 120 minutes
+       on two cores.
+     - serious
+     - Lean clock generator, looser charge tolerance checked against a tight run, only the
+       needed nodes saved.
+     - CPU time of every bench at every corner in design_notes.rst section 3.
+   * - 15
+     - Halves decoded from the clock level reopen the estimate at every phase end, which
+       costs about 40 dB of apparent gain.
+     - serious
+     - Halves from the divider's master latch, which toggles on the falling clock edge, so
+       the phase's own fall ends the level shift.
+     - clkgen_phase_order (fails on an estimate after a level shift) at all three corners;
+       gain1, gain2.
+   * - 16
+     - With Ccls1 on vcm in the estimate the common-mode node is 5.7 pF and the phase-1 reset
+       hands back about half of each correction, so a push of about 65 fC a period remains.
+     - serious
+     - Residual Q / (Ccm + Cs2); Ccm sized from Q measured at every corner and carried in
+       the amplifier's load.
+     - int1_common_mode, int2_common_mode, int1_dc_gain, int2_dc_gain, analog_power.
+   * - 17
+     - Caps of 4 and 3 minutes still give about 260 CPU-minutes for the locked runs.
+     - serious
+     - At most 3 minutes of CPU a whole-modulator run and 2 minutes any other bench, at every
+       corner.
+     - CPU time per bench and corner, and the .ci/run time, in design_notes.rst section 3.
+   * - 18
+     - If ready never comes, the plate stays on vcm while the latch repeats its previous bit.
+     - minor
+     - A gate-delay backstop after the strobe sets the DAC enable with the latch's held value.
+     - comp bench case at 10 uV input.
+   * - 19
+     - A join a single gate delay after the track switches open breaks the 5 ns guard rule.
+     - minor
+     - Join at least 5 ns after Cx and Cv2 stop tracking.
+     - clkgen_phase_order, clkgen_gap.
+   * - 20
+     - Equal join switches give branch time constants of 0.15, 0.6 and 1.2 ns at ss, so an
+       early strobe weighs the sum wrongly.
+     - minor
+     - Join switch widths scaled 1 : 4 : 8 with the capacitors; strobe delay set at ss.
+     - clkgen bench strobe delay at ss_1v14_m20c; dc rows.
+   * - 21
+     - Cv1 joining int1 only in the level shift makes CLS carry its charge.
+     - minor
+     - Cv1 tracks from the DAC enable to the end of phase 2.
+     - gain1.
+   * - 22
+     - Cs2 carries int1's common-mode error into int2 (12.5 fC a period at 50 mV).
+     - minor
+     - int2's common-mode capacitor sized for its own push plus this charge.
+     - int2_common_mode.
+   * - 23
+     - With the DAC edge tied to ready, a bench without a comparator never enables the DAC.
+     - minor
+     - gain1, gain2, step1, step2 and the clkgen bench carry wt_comp.
+     - Those benches.
