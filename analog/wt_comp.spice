@@ -23,7 +23,7 @@ xnb  y    b  avss  avss  sg13_lv_nmos w={wnb} l=0.13u ng=1  $ set by the power-u
 * against 0.43 V for a PMOS, so an NMOS pair keeps gate drive across the
 * whole 0.45 to 0.75 V common mode at 1.14 V. A PMOS pair would have
 * 0.39 V of gate drive at the top of that range, below its threshold.
-.subckt wt_comp inp inn clk outp outn avdd avss
+.subckt wt_comp inp inn clk outp outn ready avdd avss
 
 * tail and input pair
 xtail   tail    clk     avss  avss  sg13_lv_nmos w=1u    l=0.13u ng=1  $ strong switch, so the latch regenerates
@@ -72,6 +72,21 @@ xdrvpn  outp    qbar    avss  avss  sg13_lv_nmos w=0.7u  l=0.13u ng=1  $ same
 xdrvnp  outn    q       avdd  avdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ equal to outp for matched edges
 xdrvnn  outn    q       avss  avss  sg13_lv_nmos w=0.7u  l=0.13u ng=1  $ same
 
+* ready
+* Asserted only when an output driver agrees with the isolation inverter
+* that set it, so the DAC never takes the bit before the SR latch has
+* settled. Falls as soon as the StrongARM resets.
+xrdpa   rdmid   set     avdd  avdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ AOI22, drives one inverter
+xrdpb   rdmid   outp    avdd  avdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ same
+xrdpc   readyb  reset   rdmid avdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ same
+xrdpd   readyb  outn    rdmid avdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ same
+xrdna   readyb  set     rdlow1 avss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ same
+xrdnb   rdlow1  outp    avss  avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ same
+xrdnc   readyb  reset   rdlow2 avss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ same
+xrdnd   rdlow2  outn    avss  avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ same
+xrdyp   ready   readyb  avdd  avdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ 10 fF enable input
+xrdyn   ready   readyb  avss  avss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ same
+
 * wire loads
 xwtail    tail    avss  cparasitic c=2f
 xwdp      dp      avss  cparasitic c=2f
@@ -82,5 +97,7 @@ xwset     set     avss  cparasitic c=2f
 xwreset   reset   avss  cparasitic c=2f
 xwq       q       avss  cparasitic c=2f
 xwqbar    qbar    avss  cparasitic c=2f
+xwready   ready   avss  cparasitic c=2f
+xwreadyb  readyb  avss  cparasitic c=2f
 
 .ends wt_comp

@@ -21,7 +21,7 @@ xtxpn txp  p1   xp   avss sg13_lv_nmos w=0.3u l=0.13u  $ minimum switches, only 
 xtxpp txp  p1b  xp   avdd sg13_lv_pmos w=0.3u l=0.13u
 xtxnn txn  p1   xn   avss sg13_lv_nmos w=0.3u l=0.13u
 xtxnp txn  p1b  xn   avdd sg13_lv_pmos w=0.3u l=0.13u
-xt1pn t1p  l1   v1p  avss sg13_lv_nmos w=0.3u l=0.13u  $ v1 is tracked in the level-shift half only
+xt1pn t1p  l1   v1p  avss sg13_lv_nmos w=0.3u l=0.13u  $ v1 is tracked from the DAC enable to the end of phase 2
 xt1pp t1p  l1b  v1p  avdd sg13_lv_pmos w=0.3u l=0.13u
 xt1nn t1n  l1   v1n  avss sg13_lv_nmos w=0.3u l=0.13u
 xt1np t1n  l1b  v1n  avdd sg13_lv_pmos w=0.3u l=0.13u
@@ -31,18 +31,20 @@ xt2nn t2n  p1   v2n  avss sg13_lv_nmos w=0.3u l=0.13u
 xt2np t2n  p1b  v2n  avdd sg13_lv_pmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------- join
-xjxpn txp  sj   sump avss sg13_lv_nmos w=0.3u l=0.13u
+* Widths follow the capacitors (1 : 4 : 8), so every branch settles with the
+* same time constant and the weights hold at the strobe.
+xjxpn txp  sj   sump avss sg13_lv_nmos w=0.3u l=0.13u  $ Cx branch
 xjxpp txp  sjb  sump avdd sg13_lv_pmos w=0.3u l=0.13u
 xjxnn txn  sj   sumn avss sg13_lv_nmos w=0.3u l=0.13u
 xjxnp txn  sjb  sumn avdd sg13_lv_pmos w=0.3u l=0.13u
-xj1pn t1p  sj   sump avss sg13_lv_nmos w=0.3u l=0.13u
-xj1pp t1p  sjb  sump avdd sg13_lv_pmos w=0.3u l=0.13u
-xj1nn t1n  sj   sumn avss sg13_lv_nmos w=0.3u l=0.13u
-xj1np t1n  sjb  sumn avdd sg13_lv_pmos w=0.3u l=0.13u
-xj2pn t2p  sj   sump avss sg13_lv_nmos w=0.3u l=0.13u
-xj2pp t2p  sjb  sump avdd sg13_lv_pmos w=0.3u l=0.13u
-xj2nn t2n  sj   sumn avss sg13_lv_nmos w=0.3u l=0.13u
-xj2np t2n  sjb  sumn avdd sg13_lv_pmos w=0.3u l=0.13u
+xj1pn t1p  sj   sump avss sg13_lv_nmos w=1.2u l=0.13u  $ Cv1 branch, four times Cx
+xj1pp t1p  sjb  sump avdd sg13_lv_pmos w=1.2u l=0.13u
+xj1nn t1n  sj   sumn avss sg13_lv_nmos w=1.2u l=0.13u
+xj1np t1n  sjb  sumn avdd sg13_lv_pmos w=1.2u l=0.13u
+xj2pn t2p  sj   sump avss sg13_lv_nmos w=2.4u l=0.13u  $ Cv2 branch, eight times Cx
+xj2pp t2p  sjb  sump avdd sg13_lv_pmos w=2.4u l=0.13u
+xj2nn t2n  sj   sumn avss sg13_lv_nmos w=2.4u l=0.13u
+xj2np t2n  sjb  sumn avdd sg13_lv_pmos w=2.4u l=0.13u
 
 * ---------------------------------------------------------------- wire loads
 xwxp  txp  avss cparasitic c=3f

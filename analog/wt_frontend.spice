@@ -6,10 +6,10 @@
 * surroundings. Included by wt_modulator and by benches, never listed as a cell.
 * Wire loads between the blocks are estimates (cparasitic) until drawn.
 
-.subckt wt_frontend vinp vinn clk pd refp refn vcm d db sump sumn stb avdd avss
+.subckt wt_frontend vinp vinn clk pd refp refn vcm d db ready sump sumn stb avdd avss
 
 * ---------------------------------------------------------------- clocks
-xclk  clk pd p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b
+xclk  clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b
 +     sj sjb stb vw vwb dac dacb pdi pdib avdd avss wt_clkgen
 
 * ---------------------------------------------------------------- input sampling and DAC
@@ -31,6 +31,7 @@ xwv2p v2p    avss cparasitic c=15f
 xwv2n v2n    avss cparasitic c=15f
 xwd   d      avss cparasitic c=10f
 xwdb  db     avss cparasitic c=10f
+xwrdy ready  avss cparasitic c=5f
 xwk01 p1     avss cparasitic c=30f
 xwk02 p1b    avss cparasitic c=30f
 xwk03 p2     avss cparasitic c=30f

@@ -6,8 +6,8 @@
 .include wt_frontend.spice
 
 .subckt wt_modulator vinp vinn clk pd refp refn vcm d db avdd avss
-xfe   vinp vinn clk pd refp refn vcm d db sump sumn stb avdd avss wt_frontend
-xcmp  sump sumn stb d db avdd avss wt_comp
+xfe   vinp vinn clk pd refp refn vcm d db ready sump sumn stb avdd avss wt_frontend
+xcmp  sump sumn stb d db ready avdd avss wt_comp
 xwsp  sump   avss cparasitic c=5f
 xwsn  sumn   avss cparasitic c=5f
 .ends wt_modulator
