@@ -61,14 +61,50 @@ xcinn  inn  0  cap_cmim w=20.8u l=20.8u
 * ------------------------------------------------------------------
 * Device under test and loads
 * ------------------------------------------------------------------
-xdut   inp inn clk outp outn avdd 0  wt_comp
+xdut   inp inn clk outp outn ready avdd 0  wt_comp
+xrdy   ready 0  cparasitic c=10f
 
 * DAC switch gates on both outputs, bitstream pin on outp
 xdacp  outp  0  cparasitic c=20f
 xdacn  outn  0  cparasitic c=20f
 xpin   outp  0  cparasitic c=50f
 
-.save v(inp) v(inn) v(clk) v(outp) v(outn) v(avdd) i(vdd)
+* ------------------------------------------------------------------
+* Near-zero input with the real enable
+* ------------------------------------------------------------------
+* A second comparator sees 10 uV and is strobed by wt_clkgen, whose
+* enable it sets through ready unless the backstop comes first. The
+* clock generator has its own supply and does not enter the power.
+vddk   avddk   0  pwl(0 0 1u {vdd})
+vclkk  clkks   0  pulse(0 {vdd} 0 1n 1n 999n 2u)
+rclkk  clkks   clkk  50
+vpdk   pdks    0  pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
+rpdk   pdks    pdk   1k
+vnearp nearps  0  {vcm + 5u}
+vnearn nearns  0  {vcm - 5u}
+rnearp nearps  nearp 10k
+rnearn nearns  nearn 10k
+xcnp   nearp   0  cap_cmim w=20.8u l=20.8u
+xcnn   nearn   0  cap_cmim w=20.8u l=20.8u
+xnear  nearp nearn stbk nearoutp nearoutn readyk avddk 0 wt_comp
+xclkg  clkk pdk readyk p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b
++      e2 e2b n2 n2b sj sjb stbk vw vwb dac dacb pdi pdib avddk 0 wt_clkgen
+xnlp   nearoutp 0 cparasitic c=70f
+xnln   nearoutn 0 cparasitic c=20f
+xk01   p1   0  cparasitic c=150f
+xk02   p1b  0  cparasitic c=150f
+xk03   p2   0  cparasitic c=150f
+xk04   p2b  0  cparasitic c=150f
+xk05   p1d  0  cparasitic c=80f
+xk06   p1db 0  cparasitic c=80f
+xk07   p2d  0  cparasitic c=80f
+xk08   p2db 0  cparasitic c=80f
+xk09   vw   0  cparasitic c=60f
+xk10   vwb  0  cparasitic c=60f
+xk11   dac  0  cparasitic c=60f
+xk12   dacb 0  cparasitic c=60f
+
+.save v(inp) v(inn) v(clk) v(outp) v(outn) v(avdd) i(vdd) v(stbk) v(readyk) v(vw)
 
 .control
 let t0    = 2u
@@ -213,6 +249,27 @@ if $found = 1
     echo decision time not measured
   end
   print power_uw errors powerup_errors
+
+* near-zero input: phase 2 of the first period starts at 6 us
+  let near_stb = -1
+  let near_ready = -1
+  let near_enable = -1
+  meas tran near_stb    when v(stbk)=$&half   rise=1 from=5.9u
+  meas tran near_ready  when v(readyk)=$&half rise=1 from=5.9u
+  meas tran near_enable when v(vw)=$&half     fall=1 from=5.9u
+  if near_stb > 0 & near_enable > near_stb
+    let near_enable_ns = (near_enable - near_stb)*1e9
+    print near_enable_ns
+    if near_ready > near_stb & near_ready < near_enable
+      let near_decision_ns = (near_ready - near_stb)*1e9
+      print near_decision_ns
+      echo near-zero input: the enable was set by ready
+    else
+      echo near-zero input: the enable was set by the backstop
+    end
+  else
+    echo near-zero input: no enable measured
+  end
 end
 .endc
 

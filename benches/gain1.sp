@@ -22,7 +22,7 @@ vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk  clkx  clk  50
 vpd   pdx   0 pwl(0 0 2u {vdd} 6u {vdd} 6.001u 0)
 rpd   pdx   pd   1k
-xclk  clk pd p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b
+xclk  clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b
 +     sj sjb stb vw vwb dac dacb pdi pdib avdd 0 wt_clkgen
 
 * ---------------------------------------------------------------- integrator and its loads
@@ -31,6 +31,7 @@ rin   inx   platen 1k
 xint1 platep platen vcm v1p v1n p1 p1b p2 p2b e1 e1b n1 n1b pdi pdib avdd 0 wt_int1
 xint2 v1p v1n vcm v2p v2n p1 p1b p2 p2b p2d p2db e2 e2b n2 n2b pdi pdib avdd 0 wt_int2
 xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
+xcmp  sump sumn stb cp cn ready avdd 0 wt_comp
 
 .save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd)
 .tran 20n {tstop} uic

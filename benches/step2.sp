@@ -33,8 +33,8 @@ rd    dx    d    1k
 rdb   dbx   db   1k
 vjmp  jump  0 {vjump}
 
-xfe   vinp vinn clk pd refp refn vcm d db sump sumn stb avdd 0 wt_frontend
-xcmp  sump sumn stb cp cn avdd 0 wt_comp
+xfe   vinp vinn clk pd refp refn vcm d db ready sump sumn stb avdd 0 wt_frontend
+xcmp  sump sumn stb cp cn ready avdd 0 wt_comp
 
 .save v(xfe.v2p) v(xfe.v2n) v(jump) v(xfe.p1) v(avdd)
 .tran 20n {tstop} uic
