@@ -10,6 +10,34 @@
 .subckt wt_clkgen_inv a y avdd avss wn=0.3u nlength=0.13u wp=0.6u plength=0.13u
 xp y a avdd avdd sg13_lv_pmos w={wp} l={plength} ng=1  $ set per instance
 xn y a avss avss sg13_lv_nmos w={wn} l={nlength} ng=1  $ set per instance
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_inv
 
 * Delay stage: about 3 ns and a 5 ns edge, almost the same at every
@@ -18,6 +46,34 @@ xn y a avss avss sg13_lv_nmos w={wn} l={nlength} ng=1  $ set per instance
 .subckt wt_clkgen_delay a y avdd avss length=2.5u
 xp y a avdd avdd sg13_lv_pmos w=0.8u l={length} ng=1  $ rise and fall within 30 %
 xn y a avss avss sg13_lv_nmos w=0.3u l={length} ng=1  $ one stage of the chain
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_delay
 
 .subckt wt_clkgen_nand2 a b y avdd avss wn=0.6u wp=0.6u
@@ -25,6 +81,34 @@ xpa y   a avdd avdd sg13_lv_pmos w={wp} l=0.13u ng=1  $ set per instance
 xpb y   b avdd avdd sg13_lv_pmos w={wp} l=0.13u ng=1  $ same
 xna y   a mid  avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ series pair, set per instance
 xnb mid b avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ same
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_nand2
 
 .subckt wt_clkgen_nand3 a b c y avdd avss wn=0.9u wp=0.6u
@@ -34,6 +118,34 @@ xpc y    c avdd avdd sg13_lv_pmos w={wp} l=0.13u ng=1  $ same
 xna y    a mid1 avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ series stack of three, set per instance
 xnb mid1 b mid2 avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ same
 xnc mid2 c avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ same
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_nand3
 
 .subckt wt_clkgen_nor2 a b y avdd avss wn=0.3u wp=1.2u
@@ -41,6 +153,34 @@ xpa mid a avdd avdd sg13_lv_pmos w={wp} l=0.13u ng=1  $ series pair, set per ins
 xpb y   b mid  avdd sg13_lv_pmos w={wp} l=0.13u ng=1  $ same
 xna y   a avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ set per instance
 xnb y   b avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ same
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_nor2
 
 .subckt wt_clkgen_nor3 a b c y avdd avss wn=0.3u wp=1.8u
@@ -50,6 +190,34 @@ xpc y    c mid2 avdd sg13_lv_pmos w={wp} l=0.13u ng=1  $ same
 xna y    a avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ set per instance
 xnb y    b avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ same
 xnc y    c avss avss sg13_lv_nmos w={wn} l=0.13u ng=1  $ same
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_nor3
 
 * y = not(a1 a2 + b)
@@ -60,6 +228,34 @@ xpb  y   b  mid  avdd sg13_lv_pmos w=1u    l=0.13u ng=1  $ same
 xna1 y   a1 low  avss sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ series pair
 xna2 low a2 avss avss sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ same
 xnb  y   b  avss avss sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ asserts power-down at once
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_aoi21
 
 * y = not((a1 + a2) b)
@@ -70,11 +266,67 @@ xpb  y   b  avdd avdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ single pull-up
 xna1 y   a1 low  avss sg13_lv_nmos w=1u    l=0.13u ng=1  $ series with xnb
 xna2 y   a2 low  avss sg13_lv_nmos w=1u    l=0.13u ng=1  $ same
 xnb  low b  avss avss sg13_lv_nmos w=1u    l=0.13u ng=1  $ same
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_oai21
 
 .subckt wt_clkgen_tg a b en enb avdd avss
 xn a en  b avss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ overdrives the latch keeper
 xp a enb b avdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen_tg
 
 * ------------------------------------------------------------------
@@ -249,4 +501,32 @@ xwdacb  dacb  avss cparasitic c=3f
 xwpdi   pdi   avss cparasitic c=5f
 xwpdib  pdib  avss cparasitic c=5f
 
+xwclk    clk   avss cparasitic c=2f
+xwms1    ms1   avss cparasitic c=2f
+xwms2    ms2   avss cparasitic c=2f
+xwms3    ms3   avss cparasitic c=2f
+xwpd     pd    avss cparasitic c=2f
+xwready  ready avss cparasitic c=2f
+xws1     s1    avss cparasitic c=2f
+xws2     s2    avss cparasitic c=2f
+xws4     s4    avss cparasitic c=2f
+xws5     s5    avss cparasitic c=2f
+xws6     s6    avss cparasitic c=2f
+xws7     s7    avss cparasitic c=2f
+xws8     s8    avss cparasitic c=2f
+xws9     s9    avss cparasitic c=2f
+xwy1     y1    avss cparasitic c=2f
+xwy10    y10   avss cparasitic c=2f
+xwy11    y11   avss cparasitic c=2f
+xwy12    y12   avss cparasitic c=2f
+xwy13    y13   avss cparasitic c=2f
+xwy14    y14   avss cparasitic c=2f
+xwy2     y2    avss cparasitic c=2f
+xwy3     y3    avss cparasitic c=2f
+xwy4     y4    avss cparasitic c=2f
+xwy5     y5    avss cparasitic c=2f
+xwy6     y6    avss cparasitic c=2f
+xwy7     y7    avss cparasitic c=2f
+xwy8     y8    avss cparasitic c=2f
+xwy9     y9    avss cparasitic c=2f
 .ends wt_clkgen
