@@ -31,8 +31,8 @@ xrgnn gn   p2   vcm  avss sg13_lv_nmos w=0.3u l=0.13u
 xrgnp gn   p2b  vcm  avdd sg13_lv_pmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------- reservoir
-xcres rt   rb   cap_cmim w=81.6u l=81.6u   $ Cres2 10 pF, shared by both inverters
-xchp  rt   p2b  avdd avdd sg13_lv_pmos w=0.5u l=0.13u  $ 10 pF in about 50 ns, limits the AVDD inrush
+xcres rt   rb   cap_cmim w=115u l=115u     $ Cres2 20 pF, keeps about 0.8 V across the inverters at ff
+xchp  rt   p2b  avdd avdd sg13_lv_pmos w=0.5u l=0.13u  $ 20 pF in about 100 ns, limits the AVDD inrush
 xchn  rb   p2   avss avss sg13_lv_nmos w=0.3u l=0.13u  $ matches the top-plate recharge
 xcop  st   p1b  rt   avdd sg13_lv_pmos w=8u l=0.13u    $ low series resistance at the start of amplification
 xcon  sb   p1   rb   avss sg13_lv_nmos w=4u l=0.13u
@@ -60,6 +60,21 @@ xslpp ap   n2b  vop  avdd sg13_lv_pmos w=0.3u l=0.13u
 xslnn an   n2   von  avss sg13_lv_nmos w=0.3u l=0.13u
 xslnp an   n2b  von  avdd sg13_lv_pmos w=0.3u l=0.13u
 
+* ---------------------------------------------------------------- common-mode element
+* Ccm joins the output in the estimate half only and is emptied to vcm in the
+* level shift and phase 2, so the level shift still sees only its real load.
+* The residual common mode is the push per period over Ccm plus the load.
+xcmp  cp   vcm  cap_cmim w=25.7u l=25.7u   $ Ccm 1 pF, 15 fC own push plus 12.5 fC from int1
+xcmn  cn   vcm  cap_cmim w=25.7u l=25.7u   $ Ccm 1 pF
+xkcpn cp   e2   outp avss sg13_lv_nmos w=0.5u l=0.13u  $ 1 pF in about 10 ns
+xkcpp cp   e2b  outp avdd sg13_lv_pmos w=0.5u l=0.13u
+xkcnn cn   e2   outn avss sg13_lv_nmos w=0.5u l=0.13u
+xkcnp cn   e2b  outn avdd sg13_lv_pmos w=0.5u l=0.13u
+xzcpn cp   n2   vcm  avss sg13_lv_nmos w=0.3u l=0.13u  $ 3 us to empty, minimum size
+xzcpp cp   n2b  vcm  avdd sg13_lv_pmos w=0.3u l=0.13u
+xzcnn cn   n2   vcm  avss sg13_lv_nmos w=0.3u l=0.13u
+xzcnp cn   n2b  vcm  avdd sg13_lv_pmos w=0.3u l=0.13u
+
 * ---------------------------------------------------------------- power-down
 xpdpn gp   pdi  outp avss sg13_lv_nmos w=0.3u l=0.13u  $ shorts Ci2
 xpdpp gp   pdib outp avdd sg13_lv_pmos w=0.3u l=0.13u
@@ -79,4 +94,6 @@ xwst  st   avss cparasitic c=8f
 xwsb  sb   avss cparasitic c=8f
 xwotp outp avss cparasitic c=10f
 xwotn outn avss cparasitic c=10f
+xwcp  cp   avss cparasitic c=3f
+xwcn  cn   avss cparasitic c=3f
 .ends wt_int2
