@@ -28,16 +28,20 @@ xcon  sb   p2   rb   avss sg13_lv_nmos w=8u l=0.13u    $ same for the NMOS sourc
 
 * ---------------------------------------------------------------- inverters
 * PMOS wells sit on the floating source node, never on AVDD.
-xmpp  vop  gp   st   st   sg13_lv_pmos w=8u l=6u ng=2  $ 48 um2 for offset, long L for intrinsic gain
-xmnp  vop  gp   sb   avss sg13_lv_nmos w=8u l=6u ng=2  $ 48 um2 for offset
-xmpn  von  gn   st   st   sg13_lv_pmos w=8u l=6u ng=2  $ matched to xmpp
-xmnn  von  gn   sb   avss sg13_lv_nmos w=8u l=6u ng=2  $ matched to xmnp
+* The PMOS is made about three times stronger than the NMOS. With equal
+* devices the reservoir floats about 0.15 V above mid-supply while it
+* amplifies, and charging the parasitics of st and sb to that level pushes
+* the output common mode down by about 3 mV a period.
+xmpp  vop  gp   st   st   sg13_lv_pmos w=24u l=3u ng=2  $ 72 um2 for offset, trip point near vcm
+xmnp  vop  gp   sb   avss sg13_lv_nmos w=8u l=6u ng=2   $ 48 um2 for offset, long L for intrinsic gain
+xmpn  von  gn   st   st   sg13_lv_pmos w=24u l=3u ng=2  $ matched to xmpp
+xmnn  von  gn   sb   avss sg13_lv_nmos w=8u l=6u ng=2   $ matched to xmnp
 
 * ---------------------------------------------------------------- correlated level shifting
 * Estimate: vo drives out directly and Ccls stores out - vcm.
 * Level shift: Ccls sits between vo and out, so vo settles back near vcm.
-xccp  outp ap   cap_cmim w=63.2u l=63.2u   $ Ccls1 6 pF, lambda near 0.75 in level shift
-xccn  outn an   cap_cmim w=63.2u l=63.2u   $ Ccls1 6 pF
+xccp  outp ap   cap_cmim w=77.5u l=77.5u   $ Ccls1 9 pF, lambda near 0.8 in level shift
+xccn  outn an   cap_cmim w=77.5u l=77.5u   $ Ccls1 9 pF
 xsepn vop  e1   outp avss sg13_lv_nmos w=1u l=0.13u    $ estimate path, carries the main charge
 xsepp vop  e1b  outp avdd sg13_lv_pmos w=1u l=0.13u
 xsenn von  e1   outn avss sg13_lv_nmos w=1u l=0.13u
@@ -50,6 +54,21 @@ xslpn ap   n1   vop  avss sg13_lv_nmos w=0.5u l=0.13u  $ Ccls plate to vo outsid
 xslpp ap   n1b  vop  avdd sg13_lv_pmos w=0.5u l=0.13u
 xslnn an   n1   von  avss sg13_lv_nmos w=0.5u l=0.13u
 xslnp an   n1b  von  avdd sg13_lv_pmos w=0.5u l=0.13u
+
+* ---------------------------------------------------------------- common-mode charge
+* Ccm joins the output in the estimate only and is emptied to vcm the rest
+* of the period, so it takes the pushed charge without loading the level
+* shift. The residual common mode is Q / (Ccm + Cs2).
+xcmp  mp   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF, sized from the ss push
+xcmn  mn   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF
+xkpn  mp   e1   outp avss sg13_lv_nmos w=0.5u l=0.13u  $ settles 1.5 pF well inside the estimate
+xkpp  mp   e1b  outp avdd sg13_lv_pmos w=0.5u l=0.13u
+xknn  mn   e1   outn avss sg13_lv_nmos w=0.5u l=0.13u
+xknp  mn   e1b  outn avdd sg13_lv_pmos w=0.5u l=0.13u
+xzpn  mp   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u  $ empties Ccm in the level shift and phase 1
+xzpp  mp   n1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
+xznn  mn   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u
+xznp  mn   n1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------- power-down
 xpdpn gp   pdi  outp avss sg13_lv_nmos w=0.3u l=0.13u  $ shorts Ci1, speed is irrelevant
@@ -68,4 +87,6 @@ xwst  st   avss cparasitic c=15f
 xwsb  sb   avss cparasitic c=15f
 xwotp outp avss cparasitic c=15f
 xwotn outn avss cparasitic c=15f
+xwmp  mp   avss cparasitic c=5f
+xwmn  mn   avss cparasitic c=5f
 .ends wt_int1

@@ -9,8 +9,11 @@ gain1: first integrator DC gain over a 0.6 Vpp differential output swing
 * with no charge, so the floating common mode settles before the level is
 * read. 50 ns before phase 2 ends (p2 falls), vout = v1p - v1n and the
 * amplifier input vg = gp - gn are read; the gain is the smallest ratio of
-* their changes between adjacent levels.
-.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-15
+* their changes between adjacent levels. The output common mode is read at
+* the same point of every period from the fourth on.
+* reltol 1e-3 with chgtol 1e-13 gives the gain within 0.1 dB of a
+* reltol 1e-4 run at a quarter of the CPU time.
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
 .include benches/gen/gain1.inc
 
 * ---------------------------------------------------------------- supplies and references, ramped from 0 V
@@ -32,22 +35,39 @@ xint1 platep platen vcm v1p v1n p1 p1b p2 p2b e1 e1b n1 n1b pdi pdib avdd 0 wt_i
 xint2 v1p v1n vcm v2p v2n p1 p1b p2 p2b p2d p2db e2 e2b n2 n2b pdi pdib avdd 0 wt_int2
 xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 
-.save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd)
+.save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd) v(vcm)
 .tran 20n {tstop} uic
 
 .control
 run
 let vout = v(v1p) - v(v1n)
 let vg = v(xint1.gp) - v(xint1.gn)
+let common = (v(v1p) + v(v1n))/2 - v(vcm)
 let phase = v(p2)/v(avdd)
+let failed = 0
+
+* ---------------------------------------------------------------- gain over the swing
+* Every measure is preset to an impossible value, because a failed .meas
+* keeps the value of the previous one.
 let level = 0
 let lowest = 1e12
 while level < 9
   let edge = 8 + 5*level
+  let phase_end = -1
   meas tran phase_end when phase=0.5 fall=$&edge
+  if phase_end < 0
+    let failed = 1
+    break
+  end
   let at = phase_end - 50e-9
+  let vout_now = 1e3
+  let vg_now = 1e3
   meas tran vout_now find vout at=$&at
   meas tran vg_now find vg at=$&at
+  if vout_now > 1e2 | vg_now > 1e2
+    let failed = 1
+    break
+  end
   if level > 0
     let ratio = abs((vout_now - vout_last)/(vg_now - vg_last))
     if ratio < lowest
@@ -58,7 +78,34 @@ while level < 9
   let vg_last = vg_now
   let level = level + 1
 end
-let gain_db = 20*log10(lowest)
-print gain_db
+
+* ---------------------------------------------------------------- output common mode
+let period = 4
+let widest = 0
+while period <= 49
+  let phase_end = -1
+  meas tran phase_end when phase=0.5 fall=$&period
+  if phase_end < 0
+    let failed = 1
+    break
+  end
+  let at = phase_end - 50e-9
+  let common_now = 1e3
+  meas tran common_now find common at=$&at
+  if common_now > 1e2
+    let failed = 1
+    break
+  end
+  if abs(common_now) > widest
+    let widest = abs(common_now)
+  end
+  let period = period + 1
+end
+
+if failed = 0
+  let gain_db = 20*log10(lowest)
+  let cm_dev_mv = 1e3*widest
+  print gain_db cm_dev_mv
+end
 .endc
 .end
