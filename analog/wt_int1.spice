@@ -28,10 +28,10 @@ xcon  sb   p2   rb   avss sg13_lv_nmos w=8u l=0.13u    $ same for the NMOS sourc
 
 * ---------------------------------------------------------------- inverters
 * PMOS wells sit on the floating source node, never on AVDD.
-* The PMOS is made about three times stronger than the NMOS. With equal
-* devices the reservoir floats about 0.15 V above mid-supply while it
-* amplifies, and charging the parasitics of st and sb to that level pushes
-* the output common mode down by about 3 mV a period.
+* The PMOS is made stronger than the NMOS so that the trip point sits near
+* vcm. With equal devices the reservoir floats about 0.1 V above mid-supply
+* while it amplifies, and the charge that lifts the parasitics of st and sb
+* is drawn from the outputs.
 xmpp  vop  gp   st   st   sg13_lv_pmos w=24u l=3u ng=2  $ 72 um2 for offset, trip point near vcm
 xmnp  vop  gp   sb   avss sg13_lv_nmos w=8u l=6u ng=2   $ 48 um2 for offset, long L for intrinsic gain
 xmpn  von  gn   st   st   sg13_lv_pmos w=24u l=3u ng=2  $ matched to xmpp
@@ -40,8 +40,8 @@ xmnn  von  gn   sb   avss sg13_lv_nmos w=8u l=6u ng=2   $ matched to xmnp
 * ---------------------------------------------------------------- correlated level shifting
 * Estimate: vo drives out directly and Ccls stores out - vcm.
 * Level shift: Ccls sits between vo and out, so vo settles back near vcm.
-xccp  outp ap   cap_cmim w=77.5u l=77.5u   $ Ccls1 9 pF, lambda near 0.8 in level shift
-xccn  outn an   cap_cmim w=77.5u l=77.5u   $ Ccls1 9 pF
+xccp  outp ap   cap_cmim w=89.4u l=89.4u   $ Ccls1 12 pF, lambda near 0.8 in level shift
+xccn  outn an   cap_cmim w=89.4u l=89.4u   $ Ccls1 12 pF
 xsepn vop  e1   outp avss sg13_lv_nmos w=1u l=0.13u    $ estimate path, carries the main charge
 xsepp vop  e1b  outp avdd sg13_lv_pmos w=1u l=0.13u
 xsenn von  e1   outn avss sg13_lv_nmos w=1u l=0.13u
@@ -59,7 +59,7 @@ xslnp an   n1b  von  avdd sg13_lv_pmos w=0.5u l=0.13u
 * Ccm joins the output in the estimate only and is emptied to vcm the rest
 * of the period, so it takes the pushed charge without loading the level
 * shift. The residual common mode is Q / (Ccm + Cs2).
-xcmp  mp   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF, sized from the ss push
+xcmp  mp   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF, 50 fC push held to about 30 mV
 xcmn  mn   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF
 xkpn  mp   e1   outp avss sg13_lv_nmos w=0.5u l=0.13u  $ settles 1.5 pF well inside the estimate
 xkpp  mp   e1b  outp avdd sg13_lv_pmos w=0.5u l=0.13u

@@ -36,7 +36,7 @@ xint2 v1p v1n vcm v2p v2n p1 p1b p2 p2b p2d p2db e2 e2b n2 n2b pdi pdib avdd 0 w
 xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 
 .save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd) v(vcm)
-.tran 20n {tstop} uic
+.tran 50n {tstop} uic
 
 .control
 run

@@ -42,17 +42,35 @@ xcmp  sump sumn stb cp cn avdd 0 wt_comp
 .tran 20n {tstop} uic
 
 .control
+set failed = 0
+
+* ---------------------------------------------------------------- run without the step
+* Every measure is preset to an impossible value, because a failed .meas
+* keeps the value of the previous one and a run that stops early still
+* leaves its vectors behind.
 run
+let jump = 1e3
+let amp_start = -1
+let end_a = -1
+let end_b = -1
 meas tran jump find v(jump) at=1u
 let phase = v(xfe.p2)/v(avdd)
 meas tran amp_start when phase=0.5 rise=7
 meas tran end_a when phase=0.5 fall=7
 meas tran end_b when phase=0.5 fall=8
+if jump > 1 | amp_start < 0 | end_a < 0 | end_b < 0
+  set failed = 1
+end
 let vout = v(xfe.v1p) - v(xfe.v1n)
 let ta = end_a - 50e-9
 let tb = end_b - 50e-9
+let ref_a = 1e3
+let ref_b = 1e3
 meas tran ref_a find vout at=$&ta
 meas tran ref_b find vout at=$&tb
+if ref_a > 1e2 | ref_b > 1e2
+  set failed = 1
+end
 set hop = "$&jump"
 set tend_a = "$&ta"
 set tend_b = "$&tb"
@@ -60,29 +78,41 @@ set ref_a = "$&ref_a"
 set ref_b = "$&ref_b"
 set amp = "$&amp_start"
 
-* step in the estimate half
+* ---------------------------------------------------------------- step in the estimate half
 let tstep = $amp + 0.5e-6
 set when = "$&tstep"
 alter @vstep[pulse] = [ 0 $hop $when 1n 1n 1 2 ]
 run
 let vout = v(xfe.v1p) - v(xfe.v1n)
+let out_a = 1e3
+let out_b = 1e3
 meas tran out_a find vout at=$tend_a
 meas tran out_b find vout at=$tend_b
+if out_a > 1e2 | out_b > 1e2
+  set failed = 1
+end
 let change = max(abs(out_a - $ref_a), abs(out_b - $ref_b))
 set change_estimate = "$&change"
 
-* step in the level-shift half
+* ---------------------------------------------------------------- step in the level-shift half
 let tstep = $amp + 1.5e-6
 set when = "$&tstep"
 alter @vstep[pulse] = [ 0 $hop $when 1n 1n 1 2 ]
 run
 let vout = v(xfe.v1p) - v(xfe.v1n)
+let out_a = 1e3
+let out_b = 1e3
 meas tran out_a find vout at=$tend_a
 meas tran out_b find vout at=$tend_b
+if out_a > 1e2 | out_b > 1e2
+  set failed = 1
+end
 let change = max(abs(out_a - $ref_a), abs(out_b - $ref_b))
 set change_levelshift = "$&change"
 
-let dvout_mv = 1e3*max($change_estimate, $change_levelshift)
-print dvout_mv
+if $failed = 0
+  let dvout_mv = 1e3*max($change_estimate, $change_levelshift)
+  print dvout_mv
+end
 .endc
 .end
