@@ -44,30 +44,25 @@ let vout = v(v1p) - v(v1n)
 let vg = v(xint1.gp) - v(xint1.gn)
 let common = (v(v1p) + v(v1n))/2 - v(vcm)
 let phase = v(p2)/v(avdd)
+let reached = time[length(time) - 1]
 let failed = 0
 
 * ---------------------------------------------------------------- gain over the swing
-* Every measure is preset to an impossible value, because a failed .meas
-* keeps the value of the previous one.
+* A failed .meas leaves a stale or meaningless value, so every phase edge
+* must lie inside the simulated time before anything is read at it.
 let level = 0
 let lowest = 1e12
 while level < 9
   let edge = 8 + 5*level
-  let phase_end = -1
+  let phase_end = 0
   meas tran phase_end when phase=0.5 fall=$&edge
-  if phase_end < 0
+  if phase_end < 1e-6 | phase_end > reached
     let failed = 1
     break
   end
   let at = phase_end - 50e-9
-  let vout_now = 1e3
-  let vg_now = 1e3
   meas tran vout_now find vout at=$&at
   meas tran vg_now find vg at=$&at
-  if vout_now > 1e2 | vg_now > 1e2
-    let failed = 1
-    break
-  end
   if level > 0
     let ratio = abs((vout_now - vout_last)/(vg_now - vg_last))
     if ratio < lowest
@@ -83,19 +78,14 @@ end
 let period = 4
 let widest = 0
 while period <= 49
-  let phase_end = -1
+  let phase_end = 0
   meas tran phase_end when phase=0.5 fall=$&period
-  if phase_end < 0
+  if phase_end < 1e-6 | phase_end > reached
     let failed = 1
     break
   end
   let at = phase_end - 50e-9
-  let common_now = 1e3
   meas tran common_now find common at=$&at
-  if common_now > 1e2
-    let failed = 1
-    break
-  end
   if abs(common_now) > widest
     let widest = abs(common_now)
   end

@@ -45,33 +45,30 @@ xcmp  sump sumn stb cp cn avdd 0 wt_comp
 set failed = 0
 
 * ---------------------------------------------------------------- run without the step
-* Every measure is preset to an impossible value, because a failed .meas
-* keeps the value of the previous one and a run that stops early still
-* leaves its vectors behind.
+* A failed .meas leaves a stale or meaningless value, so each run must reach
+* the last read point and each phase edge must lie inside it.
 run
-let jump = 1e3
-let amp_start = -1
-let end_a = -1
-let end_b = -1
-meas tran jump find v(jump) at=1u
+let reached = time[length(time) - 1]
+meas tran hop_size find v(jump) at=1u
 let phase = v(xfe.p2)/v(avdd)
+let amp_start = 0
+let end_a = 0
+let end_b = 0
 meas tran amp_start when phase=0.5 rise=7
 meas tran end_a when phase=0.5 fall=7
 meas tran end_b when phase=0.5 fall=8
-if jump > 1 | amp_start < 0 | end_a < 0 | end_b < 0
+if abs(hop_size) < 0.09 | abs(hop_size) > 0.11
+  set failed = 1
+end
+if amp_start < 1e-6 | end_a < amp_start | end_b < end_a | end_b > reached
   set failed = 1
 end
 let vout = v(xfe.v1p) - v(xfe.v1n)
 let ta = end_a - 50e-9
 let tb = end_b - 50e-9
-let ref_a = 1e3
-let ref_b = 1e3
 meas tran ref_a find vout at=$&ta
 meas tran ref_b find vout at=$&tb
-if ref_a > 1e2 | ref_b > 1e2
-  set failed = 1
-end
-set hop = "$&jump"
+set hop = "$&hop_size"
 set tend_a = "$&ta"
 set tend_b = "$&tb"
 set ref_a = "$&ref_a"
@@ -79,36 +76,38 @@ set ref_b = "$&ref_b"
 set amp = "$&amp_start"
 
 * ---------------------------------------------------------------- step in the estimate half
-let tstep = $amp + 0.5e-6
-set when = "$&tstep"
-alter @vstep[pulse] = [ 0 $hop $when 1n 1n 1 2 ]
-run
-let vout = v(xfe.v1p) - v(xfe.v1n)
-let out_a = 1e3
-let out_b = 1e3
-meas tran out_a find vout at=$tend_a
-meas tran out_b find vout at=$tend_b
-if out_a > 1e2 | out_b > 1e2
-  set failed = 1
+if $failed = 0
+  let tstep = $amp + 0.5e-6
+  set when = "$&tstep"
+  alter @vstep[pulse] = [ 0 $hop $when 1n 1n 1 2 ]
+  run
+  let reached = time[length(time) - 1]
+  if reached < $tend_b
+    set failed = 1
+  end
+  let vout = v(xfe.v1p) - v(xfe.v1n)
+  meas tran out_a find vout at=$tend_a
+  meas tran out_b find vout at=$tend_b
+  let change = max(abs(out_a - $ref_a), abs(out_b - $ref_b))
+  set change_estimate = "$&change"
 end
-let change = max(abs(out_a - $ref_a), abs(out_b - $ref_b))
-set change_estimate = "$&change"
 
 * ---------------------------------------------------------------- step in the level-shift half
-let tstep = $amp + 1.5e-6
-set when = "$&tstep"
-alter @vstep[pulse] = [ 0 $hop $when 1n 1n 1 2 ]
-run
-let vout = v(xfe.v1p) - v(xfe.v1n)
-let out_a = 1e3
-let out_b = 1e3
-meas tran out_a find vout at=$tend_a
-meas tran out_b find vout at=$tend_b
-if out_a > 1e2 | out_b > 1e2
-  set failed = 1
+if $failed = 0
+  let tstep = $amp + 1.5e-6
+  set when = "$&tstep"
+  alter @vstep[pulse] = [ 0 $hop $when 1n 1n 1 2 ]
+  run
+  let reached = time[length(time) - 1]
+  if reached < $tend_b
+    set failed = 1
+  end
+  let vout = v(xfe.v1p) - v(xfe.v1n)
+  meas tran out_a find vout at=$tend_a
+  meas tran out_b find vout at=$tend_b
+  let change = max(abs(out_a - $ref_a), abs(out_b - $ref_b))
+  set change_levelshift = "$&change"
 end
-let change = max(abs(out_a - $ref_a), abs(out_b - $ref_b))
-set change_levelshift = "$&change"
 
 if $failed = 0
   let dvout_mv = 1e3*max($change_estimate, $change_levelshift)
