@@ -11,8 +11,8 @@ gain1: first integrator DC gain over a 0.6 Vpp differential output swing
 * amplifier input vg = gp - gn are read; the gain is the smallest ratio of
 * their changes between adjacent levels. The output common mode is read at
 * the same point of every period from the fourth on.
-* reltol 1e-3 with chgtol 1e-13 gives the gain within 0.1 dB of a
-* reltol 1e-4 run at a quarter of the CPU time.
+* reltol 1e-3, chgtol 1e-13 and a 30 ns step give the gain within 0.1 dB
+* of a reltol 1e-4 run at 20 ns, for about a quarter of the CPU time.
 .options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
 .include benches/gen/gain1.inc
 
@@ -36,7 +36,7 @@ xint2 v1p v1n vcm v2p v2n p1 p1b p2 p2b p2d p2db e2 e2b n2 n2b pdi pdib avdd 0 w
 xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 
 .save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd) v(vcm)
-.tran 50n {tstop} uic
+.tran 30n {tstop} uic
 
 .control
 run
