@@ -10,8 +10,8 @@ integrator input directly (vip, vin), one differential value per period.
 
 Period k starts at START + k * PERIOD (phase 1 first). The input of period k
 is sampled in its phase 1, so it changes 2.5 us into period k - 1; the
-decision of period k drives the DAC in its phase 2, so it changes 2.1 us
-into period k, between the comparator strobe and the DAC edge.
+decision of period k drives the DAC in its phase 2, so it changes 1.5 us
+into period k, in phase 1, before the DAC enable can come.
 The first integrator then moves by a1 * (x - FS * d), FS = 0.6 V.
 """
 import os
@@ -62,7 +62,7 @@ def steps(changes, initial):
 def sources(sequence):
     """Input sides ride on the vcm node; the decision swings 0 to vdd."""
     x_changes = [(START + (k - 1) * PERIOD + 2.5e-6, x) for k, (x, _) in enumerate(sequence) if k > 0]
-    d_changes = [(START + k * PERIOD + 2.1e-6, d) for k, (_, d) in enumerate(sequence)]
+    d_changes = [(START + k * PERIOD + 1.5e-6, d) for k, (_, d) in enumerate(sequence)]
     x_points = steps([(1e-6, sequence[0][0])] + x_changes, 0.0)
     d_points = steps(d_changes, 1)
     level = {1: "{vdd}", -1: "0"}
