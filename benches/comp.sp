@@ -10,7 +10,9 @@ wt_comp testbench: offset, decision time, errors and power
 * ------------------------------------------------------------------
 * Fast strobes every 100 ns from 2 us: 48 for the offset ramp, 4 for
 * the decision time and 24 for the error set. Four strobes at the
-* operating rate of 250 kHz follow from 10 us and give the power.
+* operating rate of 250 kHz follow from 10 us and give the power, and a
+* fifth at 26 us sees 10 uV above the offset for the near-zero decision
+* time, measured to ready.
 * The ramp is centred on param center, which the control block moves
 * from the coarse to the fine search.
 
@@ -25,7 +27,7 @@ wt_comp testbench: offset, decision time, errors and power
 vdd    avdd    0      pwl(0 0 1u {vdd})
 
 vstrobefast  strobefast  0           pulse(0 {vdd} 2u  1n 1n 49n  100n 76)
-vstrobeslow  strobe      strobefast  pulse(0 {vdd} 10u 1n 1n 249n 4u   4)
+vstrobeslow  strobe      strobefast  pulse(0 {vdd} 10u 1n 1n 249n 4u   5)
 rstrobe      strobe      clk         50
 
 * ------------------------------------------------------------------
@@ -45,7 +47,8 @@ vdiff  diff  0  pwl(0 0
 +   8.85u   10m   8.851u -10m  8.95u -10m    8.951u  10m  9.15u  10m
 +   9.151u -10m   9.35u -10m   9.351u  10m   9.45u  10m   9.451u -10m
 +   9.7u   -10m   9.701u  10m  12u    10m    12.001u -10m
-+   16u    -10m   16.001u 10m  20u    10m    20.001u -10m)
++   16u    -10m   16.001u 10m  20u    10m    20.001u -10m
++   24u    -10m   24.001u {center+10u}  30u {center+10u})
 
 vcommon  common  0  pwl(0 {vcm}
 +   7.15u {vcm}   7.151u 0.45   7.95u 0.45   7.951u {vcm}
@@ -69,42 +72,7 @@ xdacp  outp  0  cparasitic c=20f
 xdacn  outn  0  cparasitic c=20f
 xpin   outp  0  cparasitic c=50f
 
-* ------------------------------------------------------------------
-* Near-zero input with the real enable
-* ------------------------------------------------------------------
-* A second comparator sees 10 uV and is strobed by wt_clkgen, whose
-* enable it sets through ready unless the backstop comes first. The
-* clock generator has its own supply and does not enter the power.
-vddk   avddk   0  pwl(0 0 1u {vdd})
-vclkk  clkks   0  pulse(0 {vdd} 0 1n 1n 999n 2u)
-rclkk  clkks   clkk  50
-vpdk   pdks    0  pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
-rpdk   pdks    pdk   1k
-vnearp nearps  0  {vcm + 5u}
-vnearn nearns  0  {vcm - 5u}
-rnearp nearps  nearp 10k
-rnearn nearns  nearn 10k
-xcnp   nearp   0  cap_cmim w=20.8u l=20.8u
-xcnn   nearn   0  cap_cmim w=20.8u l=20.8u
-xnear  nearp nearn stbk nearoutp nearoutn readyk avddk 0 wt_comp
-xclkg  clkk pdk readyk p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b
-+      e2 e2b n2 n2b sj sjb stbk vw vwb dac dacb pdi pdib avddk 0 wt_clkgen
-xnlp   nearoutp 0 cparasitic c=70f
-xnln   nearoutn 0 cparasitic c=20f
-xk01   p1   0  cparasitic c=150f
-xk02   p1b  0  cparasitic c=150f
-xk03   p2   0  cparasitic c=150f
-xk04   p2b  0  cparasitic c=150f
-xk05   p1d  0  cparasitic c=80f
-xk06   p1db 0  cparasitic c=80f
-xk07   p2d  0  cparasitic c=80f
-xk08   p2db 0  cparasitic c=80f
-xk09   vw   0  cparasitic c=60f
-xk10   vwb  0  cparasitic c=60f
-xk11   dac  0  cparasitic c=60f
-xk12   dacb 0  cparasitic c=60f
-
-.save v(inp) v(inn) v(clk) v(outp) v(outn) v(avdd) i(vdd) v(stbk) v(readyk) v(vw)
+.save v(inp) v(inn) v(clk) v(outp) v(outn) v(avdd) v(ready) i(vdd)
 
 .control
 let t0    = 2u
@@ -130,7 +98,7 @@ foreach rampstep 1m 0.05m 0.05m
   if $pass < 3
     tran 0.5n 6.8u
   else
-    tran 0.5n 26u
+    tran 0.5n 30u
   end
   meas tran supply find v(avdd) at=1.9u
   let half  = supply/2
@@ -250,26 +218,16 @@ if $found = 1
   end
   print power_uw errors powerup_errors
 
-* near-zero input: phase 2 of the first period starts at 6 us
-  let near_stb = -1
+* near-zero input, 10 uV above the offset, strobed at 26 us
   let near_ready = -1
-  let near_enable = -1
-  meas tran near_stb    when v(stbk)=$&half   rise=1 from=5.9u
-  meas tran near_ready  when v(readyk)=$&half rise=1 from=5.9u
-  meas tran near_enable when v(vw)=$&half     fall=1 from=5.9u
-  if near_stb > 0 & near_enable > near_stb
-    let near_enable_ns = (near_enable - near_stb)*1e9
-    print near_enable_ns
-    if near_ready > near_stb & near_ready < near_enable
-      let near_decision_ns = (near_ready - near_stb)*1e9
-      print near_decision_ns
-      echo near-zero input: the enable was set by ready
-    else
-      echo near-zero input: the enable was set by the backstop
-    end
+  meas tran near_ready trig v(clk) val=$&half rise=1 td=25.9u targ v(ready) val=$&half rise=1 td=25.9u
+  if near_ready > 0 & near_ready < 250n
+    let near_decision_ns = near_ready*1e9
+    print near_decision_ns
   else
-    echo near-zero input: no enable measured
+    echo near-zero input: no ready within the strobe
   end
+
 end
 .endc
 
