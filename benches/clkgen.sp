@@ -77,11 +77,8 @@ xlpdib pdib avss cparasitic c=40f
 .save v(clk) v(pd) i(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 + v(e1) v(e1b) v(n1) v(n1b) v(l1) v(l1b) v(e2) v(e2b) v(n2) v(n2b) v(sj) v(sjb)
 + v(stb) v(vw) v(vwb) v(dac) v(dacb) v(pdi) v(pdib) v(ready) v(d)
-+ v(xdut.y1) v(xdut.y2) v(xdut.y3) v(xdut.y4) v(xdut.y5) v(xdut.y6) v(xdut.y7)
-+ v(xdut.y8) v(xdut.y9) v(xdut.y10) v(xdut.y11) v(xdut.y12) v(xdut.y13) v(xdut.y14)
-+ v(xdut.ms1) v(xdut.ms2) v(xdut.ms3) v(xdut.msd)
 + v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7)
-+ v(xdut.s8) v(xdut.s9) v(xdut.s10)
++ v(xdut.md1) v(xdut.msd) v(xdut.de1) v(xdut.de2) v(xdut.de3) v(xdut.y1) v(xdut.y2b) v(xdut.q) v(xdut.m)
 
 * release at 10 us, first phase 1 at 12 us, four periods after it
 .tran 10n 28.5u 0 100n
@@ -264,25 +261,46 @@ let errors = errors + (skew_max_ns gt 2)
 * ------------------------------------------------------------------
 * Edges of the delay lines
 * ------------------------------------------------------------------
-* 10 to 90 % of the supply, rising and falling, in the steady period
+* 10 to 90 % of the supply, rising and falling, in the steady period,
+* taken around the mid-supply crossing so that a small bump on a held
+* node is not read as the start of an edge.
+* A node of a long-channel stage may take up to 15 ns, a node that
+* squares it up to 3 ns.
 let vlow  = 0.1*vsupply
 let vhigh = 0.9*vsupply
-let edge_max_ns = 0
-foreach node y1 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 ms1 ms2 ms3 msd s1 s2 s3 s4 s5 s6 s7 s8 s9 s10
+foreach node s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3 y1 y2b q m
+  let {$node}_edge_ns = 0
   foreach dir rise fall
     let t10 = -1
+    let t50 = -1
     let t90 = -1
     if $dir eq 'rise'
-      meas tran t10 when v(xdut.{$node})=$&vlow  rise=1 from=16u
+      meas tran t50 when v(xdut.{$node})=$&vhalf rise=1 from=16u
+      let tstart = t50 - 25n
+      meas tran t10 when v(xdut.{$node})=$&vlow  rise=1 from=$&tstart
       meas tran t90 when v(xdut.{$node})=$&vhigh rise=1 from=$&t10
     else
-      meas tran t90 when v(xdut.{$node})=$&vhigh fall=1 from=16u
+      meas tran t50 when v(xdut.{$node})=$&vhalf fall=1 from=16u
+      let tstart = t50 - 25n
+      meas tran t90 when v(xdut.{$node})=$&vhigh fall=1 from=$&tstart
       meas tran t10 when v(xdut.{$node})=$&vlow  fall=1 from=$&t90
     end
-    let errors = errors + (t10 lt 0) + (t90 lt 0)
-    let edge_max_ns = max(edge_max_ns, abs(t90 - t10)*1e9)
-    echo edge $node $dir $    let edge_max_ns = max(edge_max_ns, abs(t90 - t10)*1e9)t10 $    let edge_max_ns = max(edge_max_ns, abs(t90 - t10)*1e9)t90
+    let errors = errors + (t10 lt 0) + (t50 lt 0) + (t90 lt 0)
+    let {$node}_edge_ns = max({$node}_edge_ns, abs(t90 - t10)*1e9)
   end
+end
+compose slow_edges   values $&s1_edge_ns $&s2_edge_ns $&s3_edge_ns $&s4_edge_ns $&s5_edge_ns $&s6_edge_ns $&s7_edge_ns $&md1_edge_ns $&msd_edge_ns $&de2_edge_ns $&de3_edge_ns
+compose square_edges values $&y1_edge_ns $&y2b_edge_ns $&q_edge_ns $&m_edge_ns
+let edge_max_ns   = vecmax(slow_edges)
+let square_max_ns = vecmax(square_edges)
+let errors = errors + (edge_max_ns gt 15) + (square_max_ns gt 3)
+
+* overshoot of the delay nodes beyond either rail, after release
+let overshoot_mv = 0
+foreach node s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3
+  let above = vecmax(run_window * (v(xdut.{$node}) - vsupply))
+  let below = vecmax(run_window * (0 - v(xdut.{$node})))
+  let overshoot_mv = max(overshoot_mv, 1000*max(above, below))
 end
 
 * ------------------------------------------------------------------
@@ -336,10 +354,12 @@ if missing eq 0
   print enable_delay_ns
   print skew_max_ns
   print edge_max_ns
+  print square_max_ns
 end
 print order_errors
 print first_phase_ok
 print power_uw
+print overshoot_mv
 print g_l1_p2 g_dac_p2d g_p2_p2d g_p2d_p1 g_p1_e2 g_n2_e2 g_e2_n2 g_p1_p1d g_p1d_p2
 print g_p1d_vw g_p2_e1 g_n1_e1 g_p1_sj g_vw_dac g_sj_l1 g_e1_n1 g_first_n2 g_first_p1
 print held_low_max held_high_min first_width_ns first_offset_ns early_level missing
