@@ -163,7 +163,14 @@ let g_sj_l1    = (c_l1r  - c_sjf)*1e9
 let g_e1_n1    = (d_n1r  - d_e1f)*1e9
 let g_first_n2 = (f_e2r  - f_n2f)*1e9
 let g_first_p1 = (f_e2r  - f_p1r)*1e9
-compose gaps values $&g_l1_p2 $&g_dac_p2d $&g_p2_p2d $&g_p2d_p1 $&g_p1_e2 $&g_n2_e2 $&g_e2_n2 $&g_p1_p1d $&g_p1d_p2 $&g_p1d_vw $&g_p2_e1 $&g_n1_e1 $&g_p1_sj $&g_vw_dac $&g_sj_l1 $&g_e1_n1 $&g_first_n2 $&g_first_p1
+* Filled one entry at a time, because a list given to compose reads a
+* negative gap as a subtraction from the one before it.
+let gaps = vector(18)
+let index = 0
+foreach gap g_l1_p2 g_dac_p2d g_p2_p2d g_p2d_p1 g_p1_e2 g_n2_e2 g_e2_n2 g_p1_p1d g_p1d_p2 g_p1d_vw g_p2_e1 g_n1_e1 g_p1_sj g_vw_dac g_sj_l1 g_e1_n1 g_first_n2 g_first_p1
+  let gaps[index] = {$gap}
+  let index = index + 1
+end
 let gap_min_ns = vecmin(gaps)
 
 let errors = missing + length(gaps)*mean(gaps lt 5)
