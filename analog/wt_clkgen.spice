@@ -88,13 +88,14 @@ xclkb   clk   clkb  avdd avss wt_clkgen_inv wn=0.5u wp=1u   $ three transmission
 * ------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------
-* pdsb follows pd only while clk is low, so the divider leaves reset
-* while its slave is closed. pdi is set by pd at once and cleared by the
+* pds follows pd while clk is low and holds while clk is high, so the
+* divider leaves reset while its slave is closed. pd drives the gate
+* itself rather than through a pass gate, so the latch is held from the
+* start of the supply ramp. pdi is set by pd at once and cleared by the
 * first level-shift edge of phase 1 (n2 falling), which is later than
 * the stage that holds phase 2 off during power-down.
-xpdin   pd    pdn   clkb  clk   avdd avss wt_clkgen_tg
-xpdsb   pdn   pdsb  avdd avss wt_clkgen_inv wn=0.3u wp=0.6u
-xpdkeep pdsb  pdn   avdd avss wt_clkgen_inv wn=0.15u nlength=1u wp=0.15u plength=1u  $ weak keeper
+xsync   pds   clk   pd    pdsb  avdd avss wt_clkgen_aoi21
+xpds    pdsb  pds   avdd avss wt_clkgen_inv wn=0.3u wp=0.6u
 
 xrun    pdi   n2    pd    pdib  avdd avss wt_clkgen_aoi21
 xpdi    pdib  pdi   avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ 40 fF pdi
@@ -195,7 +196,7 @@ xwclk   clk   avss cparasitic c=2f
 xwpd    pd    avss cparasitic c=2f
 xwready ready avss cparasitic c=2f
 xwclkb  clkb  avss cparasitic c=3f
-xwpdn   pdn   avss cparasitic c=2f
+xwpds   pds   avss cparasitic c=2f
 xwpdsb  pdsb  avss cparasitic c=2f
 xwmn    mn    avss cparasitic c=3f
 xwm     m     avss cparasitic c=3f
