@@ -53,9 +53,10 @@ xp  a    enb  b    avdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
 * ------------------------------------------------------------------
 * Delay stages
 * ------------------------------------------------------------------
-* One stage is about 7 ns at every corner. Each stage drives the next
+* One stage is about 8 ns at every corner. Each stage drives the next
 * long stage, so its input edge is slow and the channel charge that a
-* long device releases on a fast edge stays near 0.1 V above the rail.
+* long device releases on its drain stays near 0.1 V beyond the rail.
+* Nodes driven by a faster edge (s1, md1, de2, de3) reach 0.15 to 0.3 V.
 .subckt wt_clkgen_slow a y avdd avss length=3.5u
 xp  y    a    avdd avdd sg13_lv_pmos w=0.5u l={length} ng=1  $ rise and fall within 30 %
 xn  y    a    avss avss sg13_lv_nmos w=0.15u l={length} ng=1 $ minimum width, delay set by length
@@ -83,7 +84,7 @@ xnf mid  fb   avss avss sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short, on in normal
 .subckt wt_clkgen clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b
 + l1 l1b e2 e2b n2 n2b sj sjb stb vw vwb dac dacb pdi pdib avdd avss
 
-xclkb   clk   clkb  avdd avss wt_clkgen_inv wn=0.5u wp=1u   $ three transmission gates
+xclkb   clk   clkb  avdd avss wt_clkgen_inv wn=0.5u wp=1u   $ two transmission gates
 
 * ------------------------------------------------------------------
 * Power-down
@@ -106,14 +107,14 @@ xpdi    pdib  pdi   avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ 40 fF pdi
 * The master holds the next phase. m is high in the first half of
 * phase 1 and the second half of phase 2, and mn is its complement.
 xmin    q     mn    clkb  clk   avdd avss wt_clkgen_tg
-xmout   mn    m     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ delay stage and two gates
+xmout   mn    m     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ slave and two gates
 xmkeep  m     mn    avdd avss wt_clkgen_inv wn=0.15u nlength=1u wp=0.15u plength=1u  $ weak keeper
 
 * slave, transparent while clk is high, held in phase 2 by power-down
 xsin    m     sn    clk   clkb  avdd avss wt_clkgen_tg
 xsout   sn    pdsb  qb    avdd avss wt_clkgen_nand2 wn=0.6u wp=0.6u
 xskeep  qb    sn    avdd avss wt_clkgen_inv wn=0.15u nlength=1u wp=0.15u plength=1u  $ weak keeper
-xq      qb    q     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ master and four gates
+xq      qb    q     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ master and three gates
 
 * ------------------------------------------------------------------
 * Phase delay line
@@ -122,7 +123,7 @@ xq      qb    q     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ master and fou
 * and s5 high, so both phases, the strobe and the estimates stay off.
 * A fast edge into a long stage would kick its output far beyond the
 * rail, so q and m enter their lines through a slow inverter.
-xqs     qb    qs    avdd avss wt_clkgen_inv wn=0.15u nlength=1u wp=0.3u plength=1u  $ 3 ns edge
+xqs     qb    qs    avdd avss wt_clkgen_inv wn=0.15u nlength=2u wp=0.3u plength=2u  $ 6 ns edge
 xs1     qs    s1    avdd avss wt_clkgen_slow length=4.5u    $ l1 to p2 and p1 to p1d guards
 xs2     s1    s2    avdd avss wt_clkgen_slow
 xs3     s2    pdi   s3    avdd avss wt_clkgen_slownor
@@ -150,7 +151,7 @@ xp2dinv p2db  p2d   avdd avss wt_clkgen_inv wn=0.6u wp=1.2u          $ 80 fF p2d
 * ------------------------------------------------------------------
 * Estimate and level shift
 * ------------------------------------------------------------------
-xms     mn    ms    avdd avss wt_clkgen_inv wn=0.15u nlength=1u wp=0.3u plength=1u  $ 3 ns edge
+xms     mn    ms    avdd avss wt_clkgen_inv wn=0.15u nlength=2u wp=0.3u plength=2u  $ 6 ns edge
 xmd1    ms    md1   avdd avss wt_clkgen_slow
 xmd2    md1   msd   avdd avss wt_clkgen_slow
 
@@ -181,7 +182,7 @@ xenset  ready s7    en    enb   avdd avss wt_clkgen_nor3 wn=0.3u wp=1.2u
 xenrst  q     enb   pdi   en    avdd avss wt_clkgen_nor3 wn=0.3u wp=1.2u
 
 * dac and l1 rise two stages after the enable and fall with it
-xde1    en    de1   avdd avss wt_clkgen_inv wn=0.15u nlength=1u wp=0.3u plength=1u  $ 3 ns edge
+xde1    en    de1   avdd avss wt_clkgen_inv wn=0.15u nlength=2u wp=0.3u plength=2u  $ 6 ns edge
 xde2    de1   de2   avdd avss wt_clkgen_inv wn=0.3u wp=0.3u plength=5u    $ slow rise only
 xde3    de2   de3   avdd avss wt_clkgen_inv wn=0.15u nlength=6u wp=0.3u    $ slow fall only
 xdac    de3   dac   avdd avss wt_clkgen_inv wn=0.5u wp=1u                  $ 60 fF dac
