@@ -53,30 +53,65 @@ xp  a    enb  b    avdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
 * ------------------------------------------------------------------
 * Delay stages
 * ------------------------------------------------------------------
-* One stage is about 8 ns at every corner. Each stage drives the next
-* long stage, so its input edge is slow and the channel charge that a
-* long device releases on its drain stays near 0.1 V beyond the rail.
-* Nodes driven by a faster edge (s1, md1, de2, de3) reach 0.15 to 0.3 V.
-.subckt wt_clkgen_slow a y avdd avss length=3.5u
-xp  y    a    avdd avdd sg13_lv_pmos w=0.5u l={length} ng=1  $ rise and fall within 30 %
-xn  y    a    avss avss sg13_lv_nmos w=0.15u l={length} ng=1 $ minimum width, delay set by length
+* Delay stages
+* ------------------------------------------------------------------
+* Each stage is a stack of three short devices on a MIM load, about 9 ns
+* at tt, 6 ns at ff and 15 ns at ss. Long-channel stages were dropped:
+* the channel charge that a long device dumps on a sharp edge kicked its
+* output beyond the rail and stopped whole-modulator runs in ngspice.
+.subckt wt_clkgen_slow a y avdd avss side=11.5u
+xp1 y    a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ three in series set the current
+xp2 pm1  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum width
+xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xc  y    avss cap_cmim w={side} l={side}                    $ 200 fF sets the delay
 .ends wt_clkgen_slow
 
 * delay stage forced low by f
 .subckt wt_clkgen_slownor a f y avdd avss
-xpa mid  a    avdd avdd sg13_lv_pmos w=0.5u  l=3.5u  ng=1  $ as wt_clkgen_slow
+xp1 pm1  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as wt_clkgen_slow
+xp2 pm2  a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xp3 mid  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
 xpf y    f    mid  avdd sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ short, off in normal running
-xna y    a    avss avss sg13_lv_nmos w=0.15u l=3.5u  ng=1  $ as wt_clkgen_slow
+xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as wt_clkgen_slow
+xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
 xnf y    f    avss avss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ forces at once
+xc  y    avss cap_cmim w=11.5u l=11.5u                      $ as wt_clkgen_slow
 .ends wt_clkgen_slownor
 
 * delay stage forced high by fb low
 .subckt wt_clkgen_slownand a fb y avdd avss
-xpa y    a    avdd avdd sg13_lv_pmos w=0.5u  l=3.5u  ng=1  $ as wt_clkgen_slow
+xp1 y    a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as wt_clkgen_slow
+xp2 pm1  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
 xpf y    fb   avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ forces at once
-xna y    a    mid  avss sg13_lv_nmos w=0.15u l=3.5u  ng=1  $ as wt_clkgen_slow
+xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as wt_clkgen_slow
+xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xn3 nm2  a    mid  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
 xnf mid  fb   avss avss sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short, on in normal running
+xc  y    avss cap_cmim w=11.5u l=11.5u                      $ as wt_clkgen_slow
 .ends wt_clkgen_slownand
+
+* slow rise, fast fall
+.subckt wt_clkgen_slowrise a y avdd avss
+xp1 y    a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ three in series set the rise
+xp2 pm1  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xn  y    a    avss avss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ fast fall
+xc  y    avss cap_cmim w=10u l=10u                          $ 150 fF
+.ends wt_clkgen_slowrise
+
+* slow fall, fast rise
+.subckt wt_clkgen_slowfall a y avdd avss
+xp  y    a    avdd avdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ fast rise
+xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ three in series set the fall
+xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xc  y    avss cap_cmim w=10u l=10u                          $ 150 fF
+.ends wt_clkgen_slowfall
 
 * ------------------------------------------------------------------
 * Clock generator
@@ -123,14 +158,14 @@ xq      qb    q     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ master and thr
 * and s5 high, so both phases, the strobe and the estimates stay off.
 * A fast edge into a long stage would kick its output far beyond the
 * rail, so q and m enter their lines through a slow inverter.
-xqs     qb    qs    avdd avss wt_clkgen_inv wn=0.15u nlength=2u wp=0.3u plength=2u  $ 6 ns edge
-xs1     qs    s1    avdd avss wt_clkgen_slow length=4.5u    $ l1 to p2 and p1 to p1d guards
+xs0     qb    s0    avdd avss wt_clkgen_slow side=10u       $ two short stages, l1 to p2 and p1 to p1d guards
+xs1     s0    s1    avdd avss wt_clkgen_slow side=10u       $ with p2 still within 30 ns of clk at ss
 xs2     s1    s2    avdd avss wt_clkgen_slow
 xs3     s2    pdi   s3    avdd avss wt_clkgen_slownor
 xs4     s3    s4    avdd avss wt_clkgen_slow
 xs5     s4    pdib  s5    avdd avss wt_clkgen_slownand
 xs6     s5    s6    avdd avss wt_clkgen_slow
-xs7     s6    s7    avdd avss wt_clkgen_inv wn=0.15u nlength=1.5u wp=0.15u plength=0.6u  $ small area for a small load
+xs7     s6    s7    avdd avss wt_clkgen_slow
 
 xy1     s1    y1    avdd avss wt_clkgen_inv wn=0.3u wp=0.6u
 xy2b    s2    y2b   avdd avss wt_clkgen_inv wn=0.3u wp=0.6u
@@ -151,7 +186,7 @@ xp2dinv p2db  p2d   avdd avss wt_clkgen_inv wn=0.6u wp=1.2u          $ 80 fF p2d
 * ------------------------------------------------------------------
 * Estimate and level shift
 * ------------------------------------------------------------------
-xms     mn    ms    avdd avss wt_clkgen_inv wn=0.15u nlength=2u wp=0.3u plength=2u  $ 6 ns edge
+xms     mn    ms    avdd avss wt_clkgen_inv wn=0.3u wp=0.6u
 xmd1    ms    md1   avdd avss wt_clkgen_slow
 xmd2    md1   msd   avdd avss wt_clkgen_slow
 
@@ -182,9 +217,9 @@ xenset  ready s7    en    enb   avdd avss wt_clkgen_nor3 wn=0.3u wp=1.2u
 xenrst  q     enb   pdi   en    avdd avss wt_clkgen_nor3 wn=0.3u wp=1.2u
 
 * dac and l1 rise two stages after the enable and fall with it
-xde1    en    de1   avdd avss wt_clkgen_inv wn=0.15u nlength=2u wp=0.3u plength=2u  $ 6 ns edge
-xde2    de1   de2   avdd avss wt_clkgen_inv wn=0.3u wp=0.3u plength=5u    $ slow rise only
-xde3    de2   de3   avdd avss wt_clkgen_inv wn=0.15u nlength=6u wp=0.3u    $ slow fall only
+xde1    en    de1   avdd avss wt_clkgen_inv wn=0.3u wp=0.6u
+xde2    de1   de2   avdd avss wt_clkgen_slowrise
+xde3    de2   de3   avdd avss wt_clkgen_slowfall
 xdac    de3   dac   avdd avss wt_clkgen_inv wn=0.5u wp=1u                  $ 60 fF dac
 xdacb   dac   dacb  avdd avss wt_clkgen_inv wn=0.5u wp=1u                  $ 60 fF dacb
 xl1     de3   l1    avdd avss wt_clkgen_inv wn=0.5u wp=1u                  $ 50 fF l1
@@ -204,7 +239,7 @@ xwm     m     avss cparasitic c=3f
 xwsn    sn    avss cparasitic c=2f
 xwqb    qb    avss cparasitic c=2f
 xwq     q     avss cparasitic c=3f
-xwqs    qs    avss cparasitic c=2f
+xws0    s0    avss cparasitic c=2f
 xwms    ms    avss cparasitic c=2f
 xws1    s1    avss cparasitic c=2f
 xws2    s2    avss cparasitic c=2f

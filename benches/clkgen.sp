@@ -77,7 +77,7 @@ xlpdib pdib avss cparasitic c=40f
 .save v(clk) v(pd) i(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 + v(e1) v(e1b) v(n1) v(n1b) v(l1) v(l1b) v(e2) v(e2b) v(n2) v(n2b) v(sj) v(sjb)
 + v(stb) v(vw) v(vwb) v(dac) v(dacb) v(pdi) v(pdib) v(ready) v(d)
-+ v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7)
++ v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(xdut.s7)
 + v(xdut.md1) v(xdut.msd) v(xdut.de1) v(xdut.de2) v(xdut.de3) v(xdut.y1) v(xdut.y2b) v(xdut.q) v(xdut.m)
 
 * release at 10 us, first phase 1 at 12 us, four periods after it
@@ -271,11 +271,11 @@ let errors = errors + (skew_max_ns gt 2)
 * 10 to 90 % of the supply, rising and falling, in the steady period,
 * taken around the mid-supply crossing so that a small bump on a held
 * node is not read as the start of an edge.
-* A node of a long-channel stage may take up to 15 ns, a node that
-* squares it up to 3 ns.
+* A delay node, a stacked gate on its MIM load, may take up to 30 ns, and
+* a node that squares it up to 3 ns.
 let vlow  = 0.1*vsupply
 let vhigh = 0.9*vsupply
-foreach node s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3 y1 y2b q m
+foreach node s0 s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3 y1 y2b q m
   let {$node}_edge_ns = 0
   foreach dir rise fall
     let t10 = -1
@@ -296,15 +296,15 @@ foreach node s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3 y1 y2b q m
     let {$node}_edge_ns = max({$node}_edge_ns, abs(t90 - t10)*1e9)
   end
 end
-compose slow_edges   values $&s1_edge_ns $&s2_edge_ns $&s3_edge_ns $&s4_edge_ns $&s5_edge_ns $&s6_edge_ns $&s7_edge_ns $&md1_edge_ns $&msd_edge_ns $&de2_edge_ns $&de3_edge_ns
+compose slow_edges   values $&s0_edge_ns $&s1_edge_ns $&s2_edge_ns $&s3_edge_ns $&s4_edge_ns $&s5_edge_ns $&s6_edge_ns $&s7_edge_ns $&md1_edge_ns $&msd_edge_ns $&de2_edge_ns $&de3_edge_ns
 compose square_edges values $&y1_edge_ns $&y2b_edge_ns $&q_edge_ns $&m_edge_ns
 let edge_max_ns   = vecmax(slow_edges)
 let square_max_ns = vecmax(square_edges)
-let errors = errors + (edge_max_ns gt 15) + (square_max_ns gt 3)
+let errors = errors + (edge_max_ns gt 30) + (square_max_ns gt 3)
 
 * overshoot of the delay nodes beyond either rail, after release
 let overshoot_mv = 0
-foreach node s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3
+foreach node s0 s1 s2 s3 s4 s5 s6 s7 md1 msd de2 de3
   let above = vecmax(run_window * (v(xdut.{$node}) - vsupply))
   let below = vecmax(run_window * (0 - v(xdut.{$node})))
   let overshoot_mv = max(overshoot_mv, 1000*max(above, below))
