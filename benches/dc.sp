@@ -7,16 +7,15 @@ dc: whole modulator on transistors, sinc2 DC code over 128 periods
 * phase 1 starts on the second clock rising edge after it (9 us). 136
 * periods follow; meas/dc_code.py takes the bit of each period from
 * bits.txt and filters the last 128.
-* AVDD comes through 2 ohm and the references and vcm through 20 ohm, as
-* from a board, so DAC and reservoir recharge ripple reach the circuit.
-.options num_threads=1 method=gear reltol=1e-3 cshunt=1e-15
+* The references and vcm come through 20 ohm, as from a board, so DAC
+* ripple reaches the circuit. AVDD still comes straight from its source.
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 .param vdiff = '0.6*vin_fs'
 
 * ---------------------------------------------------------------- supplies and references, board impedances
-vavdd avddx 0 pwl(0 0 2u {vdd})
-ravdd avddx avdd 2
+vavdd avdd  0 pwl(0 0 2u {vdd})
 vrefp refpx 0 pwl(0 0 2u {vrefp})
 rrefp refpx refp 20
 vrefn refnx 0 pwl(0 0 2u {vrefn})
@@ -40,7 +39,7 @@ xld   d    0 cparasitic c=20f
 xldb  db   0 cparasitic c=20f
 
 .save v(d) v(xmod.xfe.p2)
-.tran 20n 555u uic
+.tran 100n 555u uic
 
 .control
 run

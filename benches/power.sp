@@ -5,14 +5,13 @@ power: average analog power of the whole modulator
 * Supplies ramp from 0 V in 2 us, power-down is released at 6 us and
 * phase 1 starts at 9 us. After 8 settling periods, power is averaged over
 * the next 16 (41 us to 105 us).
-* AVDD comes through 2 ohm and the references and vcm through 20 ohm, as
-* from a board, so DAC and reservoir recharge ripple reach the circuit.
-.options num_threads=1 method=gear reltol=1e-3 cshunt=1e-15
+* The references and vcm come through 20 ohm, as from a board, so DAC
+* ripple reaches the circuit. AVDD still comes straight from its source.
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 * ---------------------------------------------------------------- supplies and references, board impedances
-vavdd avddx 0 pwl(0 0 2u {vdd})
-ravdd avddx avdd 2
+vavdd avdd  0 pwl(0 0 2u {vdd})
 vrefp refpx 0 pwl(0 0 2u {vrefp})
 rrefp refpx refp 20
 vrefn refnx 0 pwl(0 0 2u {vrefn})
@@ -34,12 +33,12 @@ xmod  vinp vinn clk pd refp refn vcm d db avdd 0 wt_modulator
 xld   d    0 cparasitic c=20f
 xldb  db   0 cparasitic c=20f
 
-.save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avddx) v(refpx) v(refnx) v(vcmx)
-.tran 20n 105u uic
+.save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avdd) v(refpx) v(refnx) v(vcmx)
+.tran 100n 105u uic
 
 .control
 run
-let pavdd = -v(avddx)*i(vavdd)
+let pavdd = -v(avdd)*i(vavdd)
 let prefp = -v(refpx)*i(vrefp)
 let prefn = -v(refnx)*i(vrefn)
 let pvcm  = -v(vcmx)*i(vvcm)

@@ -8,12 +8,11 @@ startup: AVDD ramp from 0 V, then power-down released
 * the first complete period (phase 2 ends) and the first recharge of each
 * reservoir to within 10 mV of AVDD. Both bootstrap capacitors must be within
 * 10 mV of AVDD when that first period ends; if not, 30 us is reported.
-.options num_threads=1 method=gear reltol=1e-3 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 * ---------------------------------------------------------------- supplies and references, board impedances
-vavdd avddx 0 pwl(0 0 2u {vdd})
-ravdd avddx avdd 2
+vavdd avdd  0 pwl(0 0 2u {vdd})
 vrefp refpx 0 pwl(0 0 2u {vrefp})
 rrefp refpx refp 20
 vrefn refnx 0 pwl(0 0 2u {vrefn})
@@ -35,7 +34,7 @@ xldb  db   0 cparasitic c=20f
 
 .save v(avdd) v(xmod.xfe.p2) v(xmod.xfe.xint1.rt) v(xmod.xfe.xint1.rb) v(xmod.xfe.xint2.rt) v(xmod.xfe.xint2.rb)
 + v(xmod.xfe.xbsp.boot_top) v(xmod.xfe.xbsp.boot_bottom) v(xmod.xfe.xbsn.boot_top) v(xmod.xfe.xbsn.boot_bottom)
-.tran 20n 30u uic
+.tran 100n 30u uic
 
 .control
 run

@@ -49,17 +49,47 @@ Design notes
    RC, which still recharges the reservoir many times over in a 2 us phase.
 
 1.6 Common-mode drift of the integrator outputs
-   The FIA has no common-mode feedback. With a fixed 0.4 pF capacitor to vcm as
-   its load, int2's output common mode climbed 3 to 4 mV a period and the gain
-   at ff fell to 43 dB on one side of the swing. The gain benches were moved to
-   the real clock generator and the real next-stage cells, whose capacitors are
-   reset every period. gain1 (tt_1v20_27c, schematic) still shows int1's output
-   common mode falling from 553 mV to 433 mV over 40 periods, about 3 mV a
-   period, and the lowest gain is 42.9 dB at tt (46.5 dB at ss, 37.8 dB at
-   ff), at the positive end of the swing.
-   The drift is not mended yet: the integrators need a common-mode reset or
-   feedback that does not disturb the differential state. int1_dc_gain and
-   int2_dc_gain stay in signoff/pending until then.
+   The FIA has no common-mode feedback of its own. gain1 (tt_1v20_27c,
+   schematic) showed int1's output common mode falling from 553 mV to 433 mV
+   over 40 periods, about 3 mV a period, and the lowest gain was 42.9 dB at tt
+   (46.5 dB at ss, 37.8 dB at ff), at the positive end of the swing. int2
+   drifted by 3 to 4 mV a period in the same way. Fix: a capacitor Ccm from
+   each output to vcm that joins the output in the estimate half and is
+   emptied to vcm in the level shift and the hold phase (1.5 pF for int1,
+   1 pF for int2). Each period it carries away the common-mode charge that
+   the reservoir plates push, and the amplifier resupplies the differential
+   charge that it draws. gain1 and gain2 print the largest common-mode
+   distance from vcm as cm_dev_mv.
+
+1.7 Reservoir floating above mid-supply
+   With equal inverter devices the NMOS is the stronger, the trip point is
+   0.41 V at tt, and the floating reservoir settles 0.10 to 0.15 V above
+   mid-supply while it amplifies. The charge that lifts the st and sb
+   parasitics to that level is drawn from the outputs, and it made up most of
+   int1's common-mode push (about 71 fC a period at tt). Fix: int1's PMOS
+   devices are 24 um x 3 um (two fingers) against 8 um x 6 um NMOS, which
+   cut the push to about 48 fC a period at tt.
+
+1.8 Common-mode capacitor in the level-shift load
+   A Ccm connected for the whole amplifying phase sits beside the level-shift
+   load and lowers the CLS feedback ratio. On int1 it gave 54.2 dB at tt; on
+   int2, with Ccm on p1, the tt gain fell from 59.5 dB (ideal common mode) to
+   55.3 dB. Fix: Ccm joins in the estimate only. int1's Ccls1 was raised from
+   6 pF to 12 pF for the larger estimate load (54.9, 58.5 and 59.6 dB at tt
+   for 6, 9 and 12 pF).
+
+1.9 FIA2 headroom at ff
+   Even with an ideal common mode, int2 gave 52.0 dB at the swing ends at
+   ff_1v26_85c, with 0.63 V left across the inverters at the end of phase 1.
+   Fix: Cres2 of 20 pF (from 10 pF) leaves 0.77 V and gives 55.6 dB.
+
+1.10 int1 gain at the slow corner
+   With the changes of 1.7 and 1.8, gain1 gives 43.9 dB at ss_1v14_m20c
+   (reltol 1e-4 run), lowest at the negative end of the swing. The estimate
+   does not settle into the larger load at 1.14 V and -20 C, where the
+   reservoir leaves least overdrive, so the level shift corrects too little.
+   A larger Ccls1 helps tt and ff and hurts ss. This is not mended; the row
+   stays in signoff/pending.
 
 2. DAC switches
 ---------------
@@ -136,6 +166,13 @@ Design notes
    load. Fix: isolation inverters between the StrongARM and the latch, which
    switch late (weak long PMOS) so set and reset are never high together.
 
+4.3 Comparator bench run time
+   A wt_clkgen placed in the comparator bench to show the DAC enable took the
+   bench past 4.5 minutes of CPU at tt, because the bench steps at 0.5 ns.
+   Fix: the near-zero case (10 uV above the measured offset) runs the
+   comparator alone and times the decision to its ready output; the enable
+   that ready sets is shown in the clkgen bench.
+
 5. Clock generator
 ------------------
 
@@ -163,6 +200,35 @@ Design notes
    The divider leaves reset in its phase-2 state, so p2 and sj would fire
    before the first phase 1. Fix: a run latch, set by a delayed p1, holds p2,
    sj and n1.
+
+5.6 Ramp detectors stopping the simulator
+   Whole-modulator runs stopped with "timestep too small" 0.29 to 0.30 us
+   into phase 2, where a 200 kohm rppd ramp's weak detector timed the DAC
+   edge. Fix: wt_clkgen has no resistor ramp, MIM delay or slow detector. The
+   strobe follows the sum join through a gate-delay chain, and the DAC enable
+   is set by the comparator's ready output, or by a backstop about 20 ns after
+   the strobe, and cleared by phase 1.
+
+5.7 Delay stage size
+   Delay stages of L = 3.5 um, or widened long stages, gave 9 to 16 ns edges,
+   because a narrow long stage driving a wide or long one is slow. Fix:
+   uniform 0.3 um / 0.8 um stages at L = 2.5 um, about 3 ns each, with more
+   stages where a guard needs more delay. Their delay changes little between
+   corners (3.8, 3.7 and 4.1 ns a stage at tt, ss and ff for L = 3 um),
+   because a long channel is barely velocity-limited and the cold corner gains
+   in mobility what it loses in threshold.
+
+5.8 First-phase estimate guard
+   Gating the master state with the run latch opened e2 together with p1 and
+   before n2 fell in the first phase after power-down. Fix: e2 also waits for
+   the delayed master state, and n2 takes the OR of both copies, so the
+   first-phase guards are above 10 ns.
+
+5.9 Slave reset race
+   Forcing only the slave's output gate let its keeper hold the old state
+   when the synchronised power-down released just after clk fell. Fix: the
+   master output is reset instead, so the slave stores the reset value
+   itself, and power-down is released only while clk is low.
 
 6. Bootstrapped switch
 ----------------------
