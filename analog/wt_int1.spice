@@ -40,20 +40,25 @@ xmnn  von  gn   sb   avss sg13_lv_nmos w=8u l=6u ng=2   $ matched to xmnp
 * ---------------------------------------------------------------- correlated level shifting
 * Estimate: vo drives out directly and Ccls stores out - vcm.
 * Level shift: Ccls sits between vo and out, so vo settles back near vcm.
+* In the estimate Ccls charges through the estimate switch and its plate
+* switch in series. Near vcm their gates have only 0.54 V of drive at ss, where
+* a 1u TG is about 50 kohm. Both are 8u (about 6.5 kohm each at ss), so Ccls
+* settles in about 160 ns of the 950 ns estimate. Narrower switches leave
+* Ccls unsettled at ss and cost more than 15 dB of gain there.
 xccp  outp ap   cap_cmim w=89.4u l=89.4u   $ Ccls1 12 pF, lambda near 0.8 in level shift
 xccn  outn an   cap_cmim w=89.4u l=89.4u   $ Ccls1 12 pF
-xsepn vop  e1   outp avss sg13_lv_nmos w=1u l=0.13u    $ estimate path, carries the main charge
-xsepp vop  e1b  outp avdd sg13_lv_pmos w=1u l=0.13u
-xsenn von  e1   outn avss sg13_lv_nmos w=1u l=0.13u
-xsenp von  e1b  outn avdd sg13_lv_pmos w=1u l=0.13u
-xsapn ap   e1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u  $ Ccls plate to vcm in estimate
-xsapp ap   e1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
-xsann an   e1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u
-xsanp an   e1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
-xslpn ap   n1   vop  avss sg13_lv_nmos w=0.5u l=0.13u  $ Ccls plate to vo outside estimate
-xslpp ap   n1b  vop  avdd sg13_lv_pmos w=0.5u l=0.13u
-xslnn an   n1   von  avss sg13_lv_nmos w=0.5u l=0.13u
-xslnp an   n1b  von  avdd sg13_lv_pmos w=0.5u l=0.13u
+xsepn vop  e1   outp avss sg13_lv_nmos w=8u l=0.13u    $ estimate path, Ccls charge
+xsepp vop  e1b  outp avdd sg13_lv_pmos w=8u l=0.13u
+xsenn von  e1   outn avss sg13_lv_nmos w=8u l=0.13u
+xsenp von  e1b  outn avdd sg13_lv_pmos w=8u l=0.13u
+xsapn ap   e1   vcm  avss sg13_lv_nmos w=8u l=0.13u    $ Ccls plate to vcm in estimate
+xsapp ap   e1b  vcm  avdd sg13_lv_pmos w=8u l=0.13u
+xsann an   e1   vcm  avss sg13_lv_nmos w=8u l=0.13u
+xsanp an   e1b  vcm  avdd sg13_lv_pmos w=8u l=0.13u
+xslpn ap   n1   vop  avss sg13_lv_nmos w=2u l=0.13u    $ Ccls plate to vo, 26 kohm at ss
+xslpp ap   n1b  vop  avdd sg13_lv_pmos w=2u l=0.13u
+xslnn an   n1   von  avss sg13_lv_nmos w=2u l=0.13u
+xslnp an   n1b  von  avdd sg13_lv_pmos w=2u l=0.13u
 
 * ---------------------------------------------------------------- common-mode charge
 * Ccm joins the output in the estimate only and is emptied to vcm the rest
@@ -61,10 +66,10 @@ xslnp an   n1b  von  avdd sg13_lv_pmos w=0.5u l=0.13u
 * shift. The residual common mode is Q / (Ccm + Cs2).
 xcmp  mp   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF, 50 fC push held to about 30 mV
 xcmn  mn   vcm  cap_cmim w=31.6u l=31.6u   $ Ccm 1.5 pF
-xkpn  mp   e1   outp avss sg13_lv_nmos w=0.5u l=0.13u  $ settles 1.5 pF well inside the estimate
-xkpp  mp   e1b  outp avdd sg13_lv_pmos w=0.5u l=0.13u
-xknn  mn   e1   outn avss sg13_lv_nmos w=0.5u l=0.13u
-xknp  mn   e1b  outn avdd sg13_lv_pmos w=0.5u l=0.13u
+xkpn  mp   e1   outp avss sg13_lv_nmos w=1u l=0.13u    $ 1.5 pF in under 100 ns at ss
+xkpp  mp   e1b  outp avdd sg13_lv_pmos w=1u l=0.13u
+xknn  mn   e1   outn avss sg13_lv_nmos w=1u l=0.13u
+xknp  mn   e1b  outn avdd sg13_lv_pmos w=1u l=0.13u
 xzpn  mp   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u  $ empties Ccm in the level shift and phase 1
 xzpp  mp   n1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
 xznn  mn   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u
