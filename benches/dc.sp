@@ -9,7 +9,7 @@ dc: whole modulator on transistors, sinc2 DC code over 128 periods
 * bits.txt and filters the last 128.
 * The references and vcm come through 20 ohm, as from a board, so DAC
 * ripple reaches the circuit. AVDD still comes straight from its source.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 .param vdiff = '0.6*vin_fs'

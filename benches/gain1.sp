@@ -13,7 +13,7 @@ gain1: first integrator DC gain over a 0.6 Vpp differential output swing
 * the same point of every period from the fourth on.
 * reltol 1e-3, chgtol 1e-13 and a 30 ns step give the gain within 0.1 dB
 * of a reltol 1e-4 run at 20 ns, for about a quarter of the CPU time.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include benches/gen/gain1.inc
 
 * ---------------------------------------------------------------- supplies and references, ramped from 0 V
@@ -37,7 +37,7 @@ xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 xcmp  sump sumn stb cp cn ready avdd 0 wt_comp
 
 .save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd) v(vcm)
-.tran 30n {tstop} uic
+.tran 100n {tstop} uic
 
 .control
 run

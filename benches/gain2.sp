@@ -10,7 +10,7 @@ gain2: second integrator DC gain over a 0.6 Vpp differential output swing
 * After the last level, v1 gets a 50 mV common-mode shift, the most that int1
 * may deliver, and the run goes on for shifted_periods more periods. The shift
 * is negative because Cs2 then adds to FIA2's own downward push.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include benches/gen/gain2.inc
 
 .param shifted_periods = 8
@@ -41,7 +41,7 @@ xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 xcmp  sump sumn stb cp cn ready avdd 0 wt_comp
 
 .save v(v2p) v(v2n) v(xint2.gp) v(xint2.gn) v(p1) v(avdd) v(vcm)
-.tran 20n {tend} uic
+.tran 100n {tend} uic
 
 .control
 run

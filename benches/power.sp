@@ -7,7 +7,7 @@ power: average analog power of the whole modulator
 * the next 16 (41 us to 105 us).
 * The references and vcm come through 20 ohm, as from a board, so DAC
 * ripple reaches the circuit. AVDD still comes straight from its source.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 * ---------------------------------------------------------------- supplies and references, board impedances

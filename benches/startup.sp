@@ -8,7 +8,7 @@ startup: AVDD ramp from 0 V, then power-down released
 * the first complete period (phase 2 ends) and the first recharge of each
 * reservoir to within 10 mV of AVDD. Both bootstrap capacitors must be within
 * 10 mV of AVDD when that first period ends; if not, 30 us is reported.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-13 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 * ---------------------------------------------------------------- supplies and references, board impedances
