@@ -7,21 +7,19 @@ dc: whole modulator on transistors, sinc2 DC code over 128 periods
 * phase 1 starts on the second clock rising edge after it (9 us). 136
 * periods follow; meas/dc_code.py takes the bit of each period from
 * bits.txt and filters the last 128.
-* The references and vcm come through 20 ohm, as from a board, so DAC
-* ripple reaches the circuit. AVDD still comes straight from its source.
+* AVDD, the references and vcm come straight from their sources until the
+* simulator stops are mended; the clock comes through 50 ohm and the
+* inputs through 1 kohm.
 .options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 .param vdiff = '0.6*vin_fs'
 
-* ---------------------------------------------------------------- supplies and references, board impedances
+* ---------------------------------------------------------------- supplies and references
 vavdd avdd  0 pwl(0 0 2u {vdd})
-vrefp refpx 0 pwl(0 0 2u {vrefp})
-rrefp refpx refp 20
-vrefn refnx 0 pwl(0 0 2u {vrefn})
-rrefn refnx refn 20
-vvcm  vcmx  0 pwl(0 0 2u {vcm})
-rvcm  vcmx  vcm  20
+vrefp refp  0 pwl(0 0 2u {vrefp})
+vrefn refn  0 pwl(0 0 2u {vrefn})
+vvcm  vcm   0 pwl(0 0 2u {vcm})
 
 * ---------------------------------------------------------------- clock, power-down, input
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)

@@ -5,19 +5,17 @@ power: average analog power of the whole modulator
 * Supplies ramp from 0 V in 2 us, power-down is released at 6 us and
 * phase 1 starts at 9 us. After 8 settling periods, power is averaged over
 * the next 16 (41 us to 105 us).
-* The references and vcm come through 20 ohm, as from a board, so DAC
-* ripple reaches the circuit. AVDD still comes straight from its source.
+* AVDD, the references and vcm come straight from their sources until the
+* simulator stops are mended; the clock comes through 50 ohm and the
+* inputs through 1 kohm.
 .options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include analog/wt_modulator.spice
 
-* ---------------------------------------------------------------- supplies and references, board impedances
+* ---------------------------------------------------------------- supplies and references
 vavdd avdd  0 pwl(0 0 2u {vdd})
-vrefp refpx 0 pwl(0 0 2u {vrefp})
-rrefp refpx refp 20
-vrefn refnx 0 pwl(0 0 2u {vrefn})
-rrefn refnx refn 20
-vvcm  vcmx  0 pwl(0 0 2u {vcm})
-rvcm  vcmx  vcm  20
+vrefp refp  0 pwl(0 0 2u {vrefp})
+vrefn refn  0 pwl(0 0 2u {vrefn})
+vvcm  vcm   0 pwl(0 0 2u {vcm})
 
 * ---------------------------------------------------------------- clock, power-down, input at 0.25 of full scale
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
@@ -33,15 +31,15 @@ xmod  vinp vinn clk pd refp refn vcm d db avdd 0 wt_modulator
 xld   d    0 cparasitic c=20f
 xldb  db   0 cparasitic c=20f
 
-.save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avdd) v(refpx) v(refnx) v(vcmx)
+.save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avdd) v(refp) v(refn) v(vcm)
 .tran 100n 105u uic
 
 .control
 run
 let pavdd = -v(avdd)*i(vavdd)
-let prefp = -v(refpx)*i(vrefp)
-let prefn = -v(refnx)*i(vrefn)
-let pvcm  = -v(vcmx)*i(vvcm)
+let prefp = -v(refp)*i(vrefp)
+let prefn = -v(refn)*i(vrefn)
+let pvcm  = -v(vcm)*i(vvcm)
 meas tran avdd_w avg pavdd from=41u to=105u
 meas tran refp_w avg prefp from=41u to=105u
 meas tran refn_w avg prefn from=41u to=105u

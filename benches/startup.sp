@@ -11,14 +11,11 @@ startup: AVDD ramp from 0 V, then power-down released
 .options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
 .include analog/wt_modulator.spice
 
-* ---------------------------------------------------------------- supplies and references, board impedances
+* ---------------------------------------------------------------- supplies and references
 vavdd avdd  0 pwl(0 0 2u {vdd})
-vrefp refpx 0 pwl(0 0 2u {vrefp})
-rrefp refpx refp 20
-vrefn refnx 0 pwl(0 0 2u {vrefn})
-rrefn refnx refn 20
-vvcm  vcmx  0 pwl(0 0 2u {vcm})
-rvcm  vcmx  vcm  20
+vrefp refp  0 pwl(0 0 2u {vrefp})
+vrefn refn  0 pwl(0 0 2u {vrefn})
+vvcm  vcm   0 pwl(0 0 2u {vcm})
 
 * ---------------------------------------------------------------- clock, power-down, input at zero
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)

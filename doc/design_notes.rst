@@ -83,13 +83,24 @@ Design notes
    ff_1v26_85c, with 0.63 V left across the inverters at the end of phase 1.
    Fix: Cres2 of 20 pF (from 10 pF) leaves 0.77 V and gives 55.6 dB.
 
-1.10 int1 gain at the slow corner
-   With the changes of 1.7 and 1.8, gain1 gives 43.9 dB at ss_1v14_m20c
-   (reltol 1e-4 run), lowest at the negative end of the swing. The estimate
-   does not settle into the larger load at 1.14 V and -20 C, where the
-   reservoir leaves least overdrive, so the level shift corrects too little.
-   A larger Ccls1 helps tt and ff and hurts ss. This is not mended; the row
-   stays in signoff/pending.
+1.10 CLS switches at the slow corner
+   With the changes of 1.7 and 1.8, gain1 gave 49 dB at ss_1v14_m20c
+   (reltol 1e-4 run). In the estimate Ccls1 charges through the estimate
+   switch and its plate switch in series, and near vcm a transmission gate
+   has only 0.54 V of drive at 1.14 V and -20 C (52 kohm for 1 um at ss
+   against 7 kohm at tt). Ccls1 settled with a 1.8 us time constant in a
+   950 ns estimate, so the level shift started from an unsettled Ccls. This
+   is also why a larger Ccls1 helped tt and ff and hurt ss. Fix: 8 um
+   estimate and plate switches, 2 um level-shift plate switches and 1 um Ccm
+   switches, sized from their resistance at ss near vcm. gain1 then gave
+   67.4, 67.8 and 56.8 dB at ss, tt and ff (reltol 1e-4 runs).
+
+1.11 Reservoir headroom of int1 at ff
+   At ff_1v26_85c Cres1 falls to about 0.43 V by the end of phase 2. At the
+   ends of the swing the NMOS of the inverter enters triode in the estimate
+   and the estimate gain falls to about 36, so gain1 has 1.9 dB of margin
+   there. Not changed; more reservoir headroom is the lever if the margin is
+   needed.
 
 2. DAC switches
 ---------------
@@ -111,20 +122,28 @@ Design notes
    power-down held, as a real power-up does.
 
 3.2 Timestep too small on nodes with almost no capacitance
-   Whole-modulator runs stopped with "timestep too small" on strobe and DAC
-   edges. ngspice named whichever driven node converged worst (avdd, refp, clk,
-   vinp, pd), so the supply and reference impedances were suspected first and
-   the benches now take AVDD and the references straight from their sources.
-   The stops followed the event, not the node: they fell where the clock
-   generator's weak ramp detectors switch, and those detector outputs carried
-   no capacitance but their own junctions. With 3 fF estimated wire loads on
-   them and on the other uncapped internal nets of the clock generator, the
-   failing case ran through. A floor of 1 fF on every node (ngspice option
-   cshunt) took runs further still, but whole-modulator runs at
-   tt_1v20_27c still stop: at 381 us (reltol 1e-3) and 135 us (reltol 1e-4),
-   named on node pd. In the sign-off run only the dc run at -0.5 FS
-   (tt_1v20_27c, schematic) completed, with a code error of 1.35 % FS. This
-   is not mended; the dc rows stay in signoff/pending.
+   Whole-modulator runs of the first landing stopped with "timestep too
+   small" on strobe and DAC edges, where the clock generator's weak ramp
+   detectors switch. ngspice named whichever driven node converged worst
+   (avdd, refp, clk, pd), so the node it names is only a hint. 3 fF wire
+   loads and a 1 fF floor on every node (cshunt) took runs further but did
+   not cure them. The ramps are gone (5.6) and so are the long-channel stages
+   that replaced them (5.10). With the stacked delay stages, 60 us runs at
+   tt and ff all completed (eight of eight), while ss still stops in three
+   of four cases, either during the AVDD ramp near 0.45 V or 50 to 70 ns
+   after a phase edge. The ss stops are not mended.
+
+3.5 Loose charge tolerance flips latches
+   A charge tolerance of 0.1 pC (chgtol 1e-13) made whole-modulator runs
+   about three times faster, but the runs were wrong: the LTE control then
+   ignores every node that holds less than 0.1 pC, which is every logic
+   node, so ngspice stepped across the enable latch and the comparator's SR
+   latch and flipped them. The strobe never fired, the backstop set the
+   enable, and the loop gave a code of 0.35 for an input of 0.5 of full
+   scale. The default 10 fC was not enough either (3 of 12 strobes fired in
+   a 56 us run). Fix: chgtol 1e-15 with reltol 1e-3 in every bench that
+   holds a latch. The same 56 us run then fired all 12 strobes and ready
+   edges, as a reltol 1e-4 run does, in 97 s of CPU against 125 s.
 
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
@@ -229,6 +248,18 @@ Design notes
    when the synchronised power-down released just after clk fell. Fix: the
    master output is reset instead, so the slave stores the reset value
    itself, and power-down is released only while clk is low.
+
+5.10 Long-channel delay stages stopping the simulator
+   The first edge-timed generator used delay stages of L = 2.5 to 6 um. A
+   long device driven by a sharp edge dumps its channel charge onto its
+   drain (one node went 0.9 V above AVDD), and whole-modulator runs stopped
+   with "timestep too small" 20 to 40 ns after a phase edge, in the ripple of
+   those stages. A copy with every delay device at minimum length ran
+   through. Fix: each delay stage is a stack of three minimum devices on a
+   MIM load (200 fF, 150 fF where two stages share a guard), about 9 ns at
+   tt, 6 ns at ff and 15 ns at ss. The clkgen bench passes at tt, ss, ff and
+   both crossings with the smallest guard 5.65 ns (ff); delay-node edges are
+   held under 30 ns and squared nodes under 3 ns.
 
 6. Bootstrapped switch
 ----------------------

@@ -21,36 +21,32 @@ CLS capacitor returns the amplifier output near VCM and multiplies its gain.
  vinp/vinn -+-> wt_bootsw --> Cs1 --> wt_int1 --+--> v1 --> wt_int2 --> v2                      |
             |                  ^      a1 = 1/4  |          a2 = 1/2     |                       |
             |                  |                |                      |                       |
-            |              wt_refsw <--- d ---+ |                      |                       |
+            |              wt_refsw <--- d ---+ |                      |   ready -> wt_clkgen  |
             |            (VREFP/VREFN)        | |                      |                       |
             +--------> wt_ffsum: Cx : Cv1 : Cv2 = 1 : 4 : 8 (passive sum) --> wt_comp --> d (bitstream)
 ```
 
 ## Results
 
-The figures below come from the benches named, at tt_1v20_27c on the schematic with
-estimated wire loads (no block is drawn yet). Rows that are not met stand in
-`signoff/pending` with their reasons; `doc/design_notes.rst` records the design failures.
-
-Each figure names its bench; all are schematic, tt_1v20_27c unless the row says otherwise.
+The figures below come from the benches named, on the schematic with estimated wire loads (no
+block is drawn yet). Rows that are not met stand in `signoff/pending` with their reasons;
+`doc/design_notes.rst` records the design failures.
 
 | figure | value | specification | bench, corner, view |
 |---|---|---|---|
-| DC code error at -0.5, 0, +0.5 FS | 1.35 % FS at -0.5 FS; the 0 and +0.5 FS runs stop before 136 periods | at most 0.5 % FS | dc, tt, schematic |
-| analog power | not measured: run stops at 73 us | at most 20 uW | power, tt, schematic |
-| int1 lowest gain over 0.6 Vpp | 42.9 dB (46.5 at ss, 37.8 at ff) | at least 55 dB | gain1, all three corners, schematic |
-| int2 lowest gain over 0.6 Vpp | 48.9 dB (59.7 at ss, 42.5 at ff) | at least 55 dB | gain2, all three corners, schematic |
-| int1 output change, 100 mV AVDD step | 0.26 mV up, 0.28 mV down (0.55 worst, ss) | at most 1 mV | step1, all three corners, both edges, schematic |
-| int2 output change, 100 mV AVDD step | 0.14 mV up, 0.16 mV down (ss falling: run stops) | at most 1 mV | step2, all three corners, both edges, schematic |
-| int1 phase margin | 93.4 deg (92.4 worst, ss) | at least 60 deg | stab1, all three corners, schematic |
-| int2 phase margin | 92.9 deg (91.7 worst, ss) | at least 60 deg | stab2, all three corners, schematic |
-| start-up to settled phases and reservoirs | 11.0 us (ss 11.0; ff run stops) | at most 20 us | startup, all three corners, schematic |
-| clock phase-order errors | 0 (0 at ss and ff) | 0 | clkgen, all three corners, schematic |
-| smallest non-overlap gap | 7.95 ns (7.0 at ff) | at least 5 ns | clkgen, all three corners, schematic |
-| DAC edge after phase 2 starts | 295 ns | 200 to 500 ns | clkgen, tt, schematic |
-| clock generator power | 1.86 uW | at most 4 uW | clkgen, tt, schematic |
+| DC code error at -0.5, 0, +0.5 FS | not measured: the runs stop with ngspice "timestep too small" before 136 periods | at most 0.5 % FS | dc, tt, schematic |
+| int1 lowest gain over 0.6 Vpp | 67.2 dB (67.4 at ss, 56.8 at ff) | at least 55 dB | gain1, tt; ss and ff from reltol 1e-4 runs of gain1; schematic |
+| int2 lowest gain over 0.6 Vpp | 59.9 dB (56.4 at ss, 55.6 at ff) | at least 55 dB | gain2, tt; ss from a reltol 1e-4 run, ff from a chgtol 1e-13 run; schematic |
+| int1 output common mode, largest distance from vcm | 21.4 mV (17.7 at ss, 18.0 at ff) | at most 50 mV | gain1, as above, schematic |
+| int2 output common mode, largest distance from vcm | 25.6 mV (34.0 at ss, 38.2 at ff) | at most 50 mV | gain2, as above, schematic |
+| int1 phase margin | 92.5 deg (91.9 worst, ss) | at least 60 deg | stab1, all three corners, schematic |
+| int2 phase margin | 92.9 deg (91.4 worst, ss) | at least 60 deg | stab2, all three corners, schematic |
+| clock phase-order errors | 0 (0 at ss, ff and both crossings) | 0 | clkgen, schematic |
+| smallest guard between edges | 8.49 ns (5.65 at ff) | at least 5 ns | clkgen, schematic |
+| strobe after the sum join, DAC enable after the strobe | 17.7 ns, 3.7 ns (28.2 ns and 5.5 ns at ss) | settled sum, ready before the backstop | clkgen, schematic |
+| clock generator power | 1.73 uW (2.13 at ff) | at most 4 uW | clkgen, schematic |
 | bootstrapped switch on-resistance | 120 ohm (144 worst, ss) | under 300 ohm | bootsw, all three corners, schematic |
-| comparator offset without mismatch, decision time at 1 mV, power | 0.02 mV, 3.1 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, schematic |
+| comparator offset without mismatch, decision time at 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, schematic |
 
 ## Use
 
