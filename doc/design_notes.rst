@@ -59,7 +59,12 @@ Design notes
    1 pF for int2). Each period it carries away the common-mode charge that
    the reservoir plates push, and the amplifier resupplies the differential
    charge that it draws. gain1 and gain2 print the largest common-mode
-   distance from vcm as cm_dev_mv.
+   distance from vcm as cm_dev_mv. An ideal common-mode probe in a scratch
+   copy of gain2 measured FIA2's push at 14.3 fC a period per side at tt and
+   15.2 fC at ff, most of it while the reservoir joins the inverter sources
+   above their balance point. int2's Ccm is sized for that push plus the
+   12.5 fC that Cs2 brings from int1 at its 50 mV limit, and gain2 ends with
+   eight periods of a 50 mV common-mode shift on its input to load it so.
 
 1.7 Reservoir floating above mid-supply
    With equal inverter devices the NMOS is the stronger, the trip point is
@@ -133,18 +138,6 @@ Design notes
    of four cases, either during the AVDD ramp near 0.45 V or 50 to 70 ns
    after a phase edge. The ss stops are not mended.
 
-3.5 Loose charge tolerance flips latches
-   A charge tolerance of 0.1 pC (chgtol 1e-13) made whole-modulator runs
-   about three times faster, but the runs were wrong: the LTE control then
-   ignores every node that holds less than 0.1 pC, which is every logic
-   node, so ngspice stepped across the enable latch and the comparator's SR
-   latch and flipped them. The strobe never fired, the backstop set the
-   enable, and the loop gave a code of 0.35 for an input of 0.5 of full
-   scale. The default 10 fC was not enough either (3 of 12 strobes fired in
-   a 56 us run). Fix: chgtol 1e-15 with reltol 1e-3 in every bench that
-   holds a latch. The same 56 us run then fired all 12 strobes and ready
-   edges, as a reltol 1e-4 run does, in 97 s of CPU against 125 s.
-
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
    ngspice's transient fallback, which signoff reports as a note. Their
@@ -163,6 +156,32 @@ Design notes
    with most dc runs stopping early, took 1169 s for its rows and about
    28 minutes for .ci/run in all. Complete dc runs would take it past the
    30 minute aim.
+
+3.5 Loose charge tolerance flips latches
+   A charge tolerance of 0.1 pC (chgtol 1e-13) made whole-modulator runs
+   about three times faster, but the runs were wrong: the LTE control then
+   ignores every node that holds less than 0.1 pC, which is every logic
+   node, so ngspice stepped across the enable latch and the comparator's SR
+   latch and flipped them. The strobe never fired, the backstop set the
+   enable, and the loop gave a code of 0.35 for an input of 0.5 of full
+   scale. The default 10 fC was not enough either (3 of 12 strobes fired in
+   a 56 us run). Fix: chgtol 1e-15 with reltol 1e-3 in every bench that
+   holds a latch. The same 56 us run then fired all 12 strobes and ready
+   edges, as a reltol 1e-4 run does, in 97 s of CPU against 125 s.
+
+3.6 Figures printed from aborted runs
+   step1 printed a figure from an aborted transient, because a failed measure
+   keeps its old value, and a vector-name clash once made the supply step
+   1000 V. step2 printed the older value in the same way when one of its
+   three runs failed. Fix: each control block checks the time each run
+   reached before it reads a figure, and prints nothing otherwise.
+
+3.7 Gap measures picking the wrong edge
+   A small dip on a delayed node made a 10 to 90 % measure pair pick
+   different edges, and ngspice's compose read a negative gap as a
+   subtraction, so an overlap could hide inside gap_min_ns. Fix: the second
+   crossing is searched from the first one, and every gap is kept with its
+   sign in the minimum.
 
 4. Comparator
 -------------
@@ -260,6 +279,12 @@ Design notes
    tt, 6 ns at ff and 15 ns at ss. The clkgen bench passes at tt, ss, ff and
    both crossings with the smallest guard 5.65 ns (ff); delay-node edges are
    held under 30 ns and squared nodes under 3 ns.
+
+5.11 Power-down synchroniser floating on the supply ramp
+   The pass-gate synchroniser floated while AVDD ramped, so the state in
+   power-down was undefined until the enable latch got its reset. Fix: the
+   synchroniser is an AOI gate driven by pd directly, so the divider is held
+   from the start of the ramp and leaves reset only while clk is low.
 
 6. Bootstrapped switch
 ----------------------

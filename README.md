@@ -21,10 +21,13 @@ CLS capacitor returns the amplifier output near VCM and multiplies its gain.
  vinp/vinn -+-> wt_bootsw --> Cs1 --> wt_int1 --+--> v1 --> wt_int2 --> v2                      |
             |                  ^      a1 = 1/4  |          a2 = 1/2     |                       |
             |                  |                |                      |                       |
-            |              wt_refsw <--- d ---+ |                      |   ready -> wt_clkgen  |
+            |              wt_refsw <--- d ---+ |                      |                       |
             |            (VREFP/VREFN)        | |                      |                       |
             +--------> wt_ffsum: Cx : Cv1 : Cv2 = 1 : 4 : 8 (passive sum) --> wt_comp --> d (bitstream)
 ```
+
+The comparator's ready output sets the DAC enable in wt_clkgen, so every edge of a period follows
+a clock edge, a gate delay or the comparator's decision.
 
 ## Results
 
