@@ -107,6 +107,13 @@ Design notes
    there. Not changed; more reservoir headroom is the lever if the margin is
    needed.
 
+1.12 Supply step of int1 after the switch resizing
+   With the switches of 1.10 and the edge-timed clock generator, step1 gives
+   0.0075 to 0.016 mV over both AVDD edges at all three corners, against
+   0.19 to 0.55 mV for the first landing. The figure is smaller than the
+   tool's unit check expects, so the bench is listed as_printed. It is a
+   matched-schematic figure; the mismatch rows are still open.
+
 2. DAC switches
 ---------------
 
@@ -136,7 +143,12 @@ Design notes
    that replaced them (5.10). With the stacked delay stages, 60 us runs at
    tt and ff all completed (eight of eight), while ss still stops in three
    of four cases, either during the AVDD ramp near 0.45 V or 50 to 70 ns
-   after a phase edge. The ss stops are not mended.
+   after a phase edge. In the sign-off run at the settings of 3.5, three of
+   twelve dc runs at tt stopped on a clock edge (128, 453 and 465 us), as did
+   gain1 at ff (132 us) and gain2 at ss (63 us). With 2 ohm on AVDD and 20
+   ohm on the references and vcm the runs stopped earlier still, so the
+   benches take them straight from their sources for now. These stops are
+   not mended.
 
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
@@ -146,16 +158,78 @@ Design notes
    plain DC solution.
 
 3.4 CPU time
-   A whole-modulator run at tt_1v20_27c (reltol 1e-3, cshunt 1 fF) took 500 s
-   of CPU for 381 us of the 555 us window, about 1.3 s per simulated
-   microsecond, so a complete dc run would take about 12 minutes against the
-   5 minutes planned. The clock generator alone takes 56 s for 200 us, a third
-   of the total. The dc rows need 30 such runs; on 8 cores they alone would
-   take about 45 minutes of CI, past the 30 minute aim. The locked windows are
-   not shortened. A whole signoff run of signoff/wasp_tally.toml on 8 cores,
-   with most dc runs stopping early, took 1169 s for its rows and about
-   28 minutes for .ci/run in all. Complete dc runs would take it past the
-   30 minute aim.
+   The table below gives the elapsed time of each run in one whole sign-off
+   run of signoff/wasp_tally.toml (schematic, .ci/run on a clean clone, eight
+   cores, one ngspice thread a run, up to ten runs at once, so a run's CPU
+   time is at most its elapsed time). The whole .ci/run took 2752 s, of which
+   the spec check of wasp_tally took 2408 s and wt_int1 310 s. The
+   dc_error_corners samples run at tt only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - tt_1v20_27c
+        - ss_1v14_m20c
+        - ff_1v26_85c
+        - limit
+      * - dc (each of 12 runs)
+        - 15.9 to 20.2 min (4.6 min where a run stops at 128 us)
+        - not run
+        - not run
+        - 3 min
+      * - power
+        - 3.3 min
+        - not run
+        - not run
+        - 3 min
+      * - startup
+        - 0.8 min
+        - 0.8 min
+        - 0.7 min
+        - 3 min
+      * - gain1
+        - 5.9 min
+        - 5.9 min
+        - 3.2 min (stops at 132 us)
+        - 2 min
+      * - gain2
+        - 5.5 min
+        - 1.4 min (stops at 63 us)
+        - 4.6 min
+        - 2 min
+      * - step1 (each edge)
+        - 4.9 min
+        - 5.0 min
+        - 3.0 min
+        - 2 min
+      * - step2 (each edge)
+        - 5.9 min
+        - 6.1 min
+        - 5.6 min
+        - 2 min
+      * - stab1, stab2
+        - 0.2 min
+        - 0.2 min
+        - 0.2 min
+        - 2 min
+      * - clkgen
+        - 0.5 min
+        - 0.5 min
+        - 0.5 min
+        - 2 min
+      * - bootsw
+        - under 0.1 min
+        - under 0.1 min
+        - under 0.1 min
+        - 2 min
+
+   The comp bench took 47, 62 and 57 s of CPU at tt, ss and ff in scratch
+   runs of the same netlist. A whole-modulator run needs about 800 accepted
+   time points a period at reltol 1e-3 and chgtol 1e-15, most of them at the
+   phase edges, and about 1.5 ms of CPU per Newton iteration for its 330 MOS.
+   The caps of 3 and 2 minutes are not met; the faster settings of 3.5 are
+   wrong, and the locked windows are not shortened.
 
 3.5 Loose charge tolerance flips latches
    A charge tolerance of 0.1 pC (chgtol 1e-13) made whole-modulator runs
@@ -182,6 +256,15 @@ Design notes
    subtraction, so an overlap could hide inside gap_min_ns. Fix: the second
    crossing is searched from the first one, and every gap is kept with its
    sign in the minimum.
+
+3.8 DC gain error of the loop
+   The completed dc runs at tt_1v20_27c give codes of 1.006 to 1.015 times the
+   input at +-0.5 of full scale and 0.000 to 0.002 at zero (0.529 % FS at
+   +0.5 FS without mismatch, against 0.5 %), so the loop has a gain error of
+   about 1 % with little offset. The sinc2 window alone leaves about 0.1 %.
+   The cause is not found yet. A candidate is the DAC enable, which is
+   cleared by the divider at the clock edge, about 15 ns before phase 2
+   ends, so the Cs1 plates float for that time while int1 still amplifies.
 
 4. Comparator
 -------------
