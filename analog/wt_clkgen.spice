@@ -53,8 +53,6 @@ xp  a    enb  b    avdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
 * ------------------------------------------------------------------
 * Delay stages
 * ------------------------------------------------------------------
-* Delay stages
-* ------------------------------------------------------------------
 * Each stage is a stack of three short devices on a MIM load, about 9 ns
 * at tt, 6 ns at ff and 15 ns at ss. Long-channel stages were dropped:
 * the channel charge that a long device dumps on a sharp edge kicked its
@@ -66,7 +64,7 @@ xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
 xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum width
 xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
 xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
-xc  y    avss cap_cmim w={side} l={side}                    $ 200 fF sets the delay
+xc  y    avss cap_cmim w={side} l={side}                    $ 200 fF at 11.5 um sets the delay
 .ends wt_clkgen_slow
 
 * delay stage forced low by f
@@ -154,10 +152,8 @@ xq      qb    q     avdd avss wt_clkgen_inv wn=0.5u wp=1u       $ master and thr
 * ------------------------------------------------------------------
 * Phase delay line
 * ------------------------------------------------------------------
-* q is high in phase 1. Odd stages invert. In power-down s3 is held low
+* q is high in phase 1. Every stage inverts. In power-down s3 is held low
 * and s5 high, so both phases, the strobe and the estimates stay off.
-* A fast edge into a long stage would kick its output far beyond the
-* rail, so q and m enter their lines through a slow inverter.
 xs0     qb    s0    avdd avss wt_clkgen_slow side=10u       $ two short stages, l1 to p2 and p1 to p1d guards
 xs1     s0    s1    avdd avss wt_clkgen_slow side=10u       $ with p2 still within 30 ns of clk at ss
 xs2     s1    s2    avdd avss wt_clkgen_slow

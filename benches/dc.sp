@@ -4,7 +4,7 @@ dc: whole modulator on transistors, sinc2 DC code over 128 periods
 * ------------------------------------------------------------------
 * Supplies, references and inputs ramp from 0 V in 2 us with power-down
 * held, so no operating point is needed. Power-down is released at 6 us and
-* phase 1 starts on the second clock rising edge after it (9 us). 136
+* phase 1 starts on the first clock rising edge after it (7 us). 136
 * periods follow; meas/dc_code.py takes the bit of each period from
 * bits.txt and filters the last 128.
 * AVDD, the references and vcm come straight from their sources until the

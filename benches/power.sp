@@ -3,8 +3,8 @@ power: average analog power of the whole modulator
 * power.sp  AVDD, VREFP, VREFN and VCM power over 16 periods
 * ------------------------------------------------------------------
 * Supplies ramp from 0 V in 2 us, power-down is released at 6 us and
-* phase 1 starts at 9 us. After 8 settling periods, power is averaged over
-* the next 16 (41 us to 105 us).
+* phase 1 starts at 7 us. After the first periods settle, power is averaged
+* over 16 whole periods (41 us to 105 us).
 * AVDD, the references and vcm come straight from their sources until the
 * simulator stops are mended; the clock comes through 50 ohm and the
 * inputs through 1 kohm.
