@@ -53,51 +53,49 @@ xp  a    enb  b    avdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
 * ------------------------------------------------------------------
 * Delay stages
 * ------------------------------------------------------------------
-* Each stage is a stack of three short devices on a MIM load, about 9 ns
-* at tt, 6 ns at ff and 15 ns at ss. Long-channel stages were dropped:
-* the channel charge that a long device dumps on a sharp edge kicked its
-* output beyond the rail and stopped whole-modulator runs in ngspice.
+* Each stage is a current-starved inverter on a MIM load, about 9 ns at
+* tt, 6 ns at ff and 15 ns at ss. A short switch, gated by the input, sits
+* on the output; the current comes from a weak device whose gate is tied
+* to the other rail, so it is always on and never switches. Every inner
+* node therefore has a path to its rail. Two earlier forms stopped
+* whole-modulator runs in ngspice: long-channel switches dumped channel
+* charge on a sharp edge and kicked the output beyond the rail, and stacks
+* of three short switches left their inner nodes floating, where the gate
+* edges pushed them up to 140 mV beyond the rails (design notes 5.10, 5.12).
 .subckt wt_clkgen_slow a y avdd avss side=11.5u
-xp1 y    a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ three in series set the current
-xp2 pm1  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
-xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
-xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum width
-xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
-xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xp  y    a    pm   avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ short switch, little channel charge
+xpb pm   avss avdd avdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1  $ always on, sets the current with the switch
+xn  y    a    nm   avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ short switch, minimum width
+xnb nm   avdd avss avss sg13_lv_nmos w=0.15u l=0.3u  ng=1  $ always on, sets the current with the switch
 xc  y    avss cap_cmim w={side} l={side}                    $ 200 fF at 11.5 um sets the delay
 .ends wt_clkgen_slow
 
 * delay stage forced low by f
 .subckt wt_clkgen_slownor a f y avdd avss
-xp1 pm1  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as wt_clkgen_slow
-xp2 pm2  a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
-xp3 mid  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
-xpf y    f    mid  avdd sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ short, off in normal running
-xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as wt_clkgen_slow
-xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
-xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xpb pm   avss avdd avdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1  $ as wt_clkgen_slow
+xpf mid  f    pm   avdd sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ on in normal running, so mid is never left floating
+xp  y    a    mid  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as wt_clkgen_slow
+xn  y    a    nm   avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as wt_clkgen_slow
+xnb nm   avdd avss avss sg13_lv_nmos w=0.15u l=0.3u  ng=1  $ as wt_clkgen_slow
 xnf y    f    avss avss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ forces at once
 xc  y    avss cap_cmim w=11.5u l=11.5u                      $ as wt_clkgen_slow
 .ends wt_clkgen_slownor
 
 * delay stage forced high by fb low
 .subckt wt_clkgen_slownand a fb y avdd avss
-xp1 y    a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as wt_clkgen_slow
-xp2 pm1  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
-xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xp  y    a    pm   avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as wt_clkgen_slow
+xpb pm   avss avdd avdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1  $ as wt_clkgen_slow
 xpf y    fb   avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ forces at once
-xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as wt_clkgen_slow
-xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
-xn3 nm2  a    mid  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
-xnf mid  fb   avss avss sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ short, on in normal running
+xn  y    a    nm   avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as wt_clkgen_slow
+xnf nm   fb   mid  avss sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ on in normal running, so nm is never left floating
+xnb mid  avdd avss avss sg13_lv_nmos w=0.15u l=0.3u  ng=1  $ as wt_clkgen_slow
 xc  y    avss cap_cmim w=11.5u l=11.5u                      $ as wt_clkgen_slow
 .ends wt_clkgen_slownand
 
 * slow rise, fast fall
 .subckt wt_clkgen_slowrise a y avdd avss
-xp1 y    a    pm1  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ three in series set the rise
-xp2 pm1  a    pm2  avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
-xp3 pm2  a    avdd avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ same
+xp  y    a    pm   avdd sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ short switch
+xpb pm   avss avdd avdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1  $ always on, sets the rise
 xn  y    a    avss avss sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ fast fall
 xc  y    avss cap_cmim w=10u l=10u                          $ 150 fF
 .ends wt_clkgen_slowrise
@@ -105,9 +103,8 @@ xc  y    avss cap_cmim w=10u l=10u                          $ 150 fF
 * slow fall, fast rise
 .subckt wt_clkgen_slowfall a y avdd avss
 xp  y    a    avdd avdd sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ fast rise
-xn1 y    a    nm1  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ three in series set the fall
-xn2 nm1  a    nm2  avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
-xn3 nm2  a    avss avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ same
+xn  y    a    nm   avss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ short switch
+xnb nm   avdd avss avss sg13_lv_nmos w=0.15u l=0.3u  ng=1  $ always on, sets the fall
 xc  y    avss cap_cmim w=10u l=10u                          $ 150 fF
 .ends wt_clkgen_slowfall
 
@@ -193,7 +190,10 @@ xn2inv  n2    n2b   avdd avss wt_clkgen_inv wn=0.5u wp=1u            $ 60 fF n2b
 
 xe1nor  s6    m     e1    avdd avss wt_clkgen_nor2 wn=0.5u wp=2u     $ 60 fF e1
 xe1inv  e1    e1b   avdd avss wt_clkgen_inv wn=0.5u wp=1u            $ 60 fF e1b
-xn1nor  s2    msd   n1b   avdd avss wt_clkgen_nor2 wn=0.5u wp=2u     $ 60 fF n1b
+* n1 is the level shift of phase 2 only and falls with p2, so the Ccls1
+* plates float in phase 1 and the plate step at its start cannot move
+* Ci1's charge through the floating inverters (design notes 1.13).
+xn1nand s1    msd   n1b   avdd avss wt_clkgen_nand2 wn=1u wp=0.6u    $ 60 fF n1b, as p2b from s1
 xn1inv  n1b   n1    avdd avss wt_clkgen_inv wn=0.5u wp=1u            $ 60 fF n1
 
 * ------------------------------------------------------------------

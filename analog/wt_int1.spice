@@ -40,6 +40,8 @@ xmnn  von  gn   sb   avss sg13_lv_nmos w=8u l=6u ng=2   $ matched to xmnp
 * ---------------------------------------------------------------- correlated level shifting
 * Estimate: vo drives out directly and Ccls stores out - vcm.
 * Level shift: Ccls sits between vo and out, so vo settles back near vcm.
+* Phase 1: Ccls floats on ap, so out carries only Ci1 and the input reset
+* cannot move Ci1's charge through the floating inverters.
 * In the estimate Ccls charges through the estimate switch and its plate
 * switch in series. Near vcm their gates have only 0.54 V of drive at ss, where
 * a 1u TG is about 50 kohm. Both are 8u (about 6.5 kohm each at ss), so Ccls
@@ -70,7 +72,7 @@ xkpn  mp   e1   outp avss sg13_lv_nmos w=1u l=0.13u    $ 1.5 pF in under 100 ns 
 xkpp  mp   e1b  outp avdd sg13_lv_pmos w=1u l=0.13u
 xknn  mn   e1   outn avss sg13_lv_nmos w=1u l=0.13u
 xknp  mn   e1b  outn avdd sg13_lv_pmos w=1u l=0.13u
-xzpn  mp   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u  $ empties Ccm in the level shift and phase 1
+xzpn  mp   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u  $ empties Ccm in the level shift
 xzpp  mp   n1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u
 xznn  mn   n1   vcm  avss sg13_lv_nmos w=0.5u l=0.13u
 xznp  mn   n1b  vcm  avdd sg13_lv_pmos w=0.5u l=0.13u

@@ -15,6 +15,7 @@ vdd    avdd   0 pwl(0 0 1u {vdd})
 vss    avss   0 0
 vclk   clksrc 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
 rclk   clksrc clk 50
+cpin  clk   0    0.5p   $ the clock pin's pad and trace
 vpd    pdsrc  0 pwl(0 0 1u {vdd} 10u {vdd} 10.001u 0)
 rpd    pdsrc  pd  1k
 
@@ -94,7 +95,7 @@ rusage time
 * starts at tclk, f the first phase 1 after release. Every edge time
 * starts at -1, which a failed measure leaves in place.
 let tclk = 16.0005u
-foreach edge a_l1f a_dacf a_p2f a_n2f a_p2df a_p1r a_p1dr a_e2r b_e2f b_n2r c_p1f c_n1f c_p1df c_p2r c_p2dr c_vwr c_sjr c_e1r c_stbr c_vwf c_sjf c_stbf c_dacr c_l1r d_e1f d_n1r f_p1r f_n2f f_e2r
+foreach edge a_l1f a_dacf a_p2f a_n1f a_n2f a_p2df a_p1r a_p1dr a_e2r b_e2f b_n2r c_p1f c_p1df c_p2r c_p2dr c_vwr c_sjr c_e1r c_stbr c_vwf c_sjf c_stbf c_dacr c_l1r d_e1f d_n1r f_p1r f_n2f f_e2r
   let $edge = -1
 end
 
@@ -102,6 +103,7 @@ end
 meas tran a_l1f  when v(l1)=$&vhalf  fall=1 from=15.9u
 meas tran a_dacf when v(dac)=$&vhalf fall=1 from=15.9u
 meas tran a_p2f  when v(p2)=$&vhalf  fall=1 from=15.9u
+meas tran a_n1f  when v(n1)=$&vhalf  fall=1 from=15.9u
 meas tran a_n2f  when v(n2)=$&vhalf  fall=1 from=15.9u
 meas tran a_p2df when v(p2d)=$&vhalf fall=1 from=15.9u
 meas tran a_p1r  when v(p1)=$&vhalf  rise=1 from=15.9u
@@ -114,7 +116,6 @@ meas tran b_n2r  when v(n2)=$&vhalf  rise=1 from=16.9u
 
 * phase 2 begins: join, strobe and enable
 meas tran c_p1f  when v(p1)=$&vhalf  fall=1 from=17.9u
-meas tran c_n1f  when v(n1)=$&vhalf  fall=1 from=17.9u
 meas tran c_p1df when v(p1d)=$&vhalf fall=1 from=17.9u
 meas tran c_p2r  when v(p2)=$&vhalf  rise=1 from=17.9u
 meas tran c_p2dr when v(p2d)=$&vhalf rise=1 from=17.9u
@@ -138,7 +139,7 @@ meas tran f_n2f  when v(n2)=$&vhalf  fall=1 from=10u
 meas tran f_e2r  when v(e2)=$&vhalf  rise=1 from=10u
 
 let missing = 0
-foreach edge a_l1f a_dacf a_p2f a_n2f a_p2df a_p1r a_p1dr a_e2r b_e2f b_n2r c_p1f c_n1f c_p1df c_p2r c_p2dr c_vwr c_sjr c_e1r c_stbr c_vwf c_sjf c_stbf c_dacr c_l1r d_e1f d_n1r f_p1r f_n2f f_e2r
+foreach edge a_l1f a_dacf a_p2f a_n1f a_n2f a_p2df a_p1r a_p1dr a_e2r b_e2f b_n2r c_p1f c_p1df c_p2r c_p2dr c_vwr c_sjr c_e1r c_stbr c_vwf c_sjf c_stbf c_dacr c_l1r d_e1f d_n1r f_p1r f_n2f f_e2r
   let missing = missing + ($edge lt 0)
 end
 
@@ -156,7 +157,7 @@ let g_p1_p1d   = (c_p1df - c_p1f)*1e9
 let g_p1d_p2   = (c_p2r  - c_p1df)*1e9
 let g_p1d_vw   = (c_vwr  - c_p1df)*1e9
 let g_p2_e1    = (c_e1r  - c_p2r)*1e9
-let g_n1_e1    = (c_e1r  - c_n1f)*1e9
+let g_n1_p1    = (a_p1r  - a_n1f)*1e9
 let g_p1_sj    = (c_sjr  - c_p1f)*1e9
 let g_vw_dac   = (c_dacr - c_vwf)*1e9
 let g_sj_l1    = (c_l1r  - c_sjf)*1e9
@@ -167,7 +168,7 @@ let g_first_p1 = (f_e2r  - f_p1r)*1e9
 * negative gap as a subtraction from the one before it.
 let gaps = vector(18)
 let index = 0
-foreach gap g_l1_p2 g_dac_p2d g_p2_p2d g_p2d_p1 g_p1_e2 g_n2_e2 g_e2_n2 g_p1_p1d g_p1d_p2 g_p1d_vw g_p2_e1 g_n1_e1 g_p1_sj g_vw_dac g_sj_l1 g_e1_n1 g_first_n2 g_first_p1
+foreach gap g_l1_p2 g_dac_p2d g_p2_p2d g_p2d_p1 g_p1_e2 g_n2_e2 g_e2_n2 g_p1_p1d g_p1d_p2 g_p1d_vw g_p2_e1 g_n1_p1 g_p1_sj g_vw_dac g_sj_l1 g_e1_n1 g_first_n2 g_first_p1
   let gaps[index] = {$gap}
   let index = index + 1
 end
@@ -184,10 +185,12 @@ let errors = errors + (g_p2d_p1 lt 10) + (g_p1d_p2 lt 10) + (g_p1d_vw lt 10)
 let strobe_delay_ns = (c_stbr - c_sjr)*1e9
 let enable_delay_ns = (c_vwf - c_stbr)*1e9
 let errors = errors + (strobe_delay_ns lt 5) + (enable_delay_ns lt 0)
-let errors = errors + (c_n1f lt c_p1f) + (c_sjr lt c_p1df)
+let errors = errors + (c_sjr lt c_p1df)
 
 * edges that go together, within 5 ns
 let errors = errors + (abs(a_p1dr - a_p1r) gt 5n) + (abs(c_p2dr - c_p2r) gt 5n)
+* the level shift of int1 ends with phase 2, so Ccls1 floats in phase 1
+let errors = errors + (abs(a_n1f - a_p2f) gt 5n)
 let errors = errors + (abs(c_vwr - c_p2r) gt 5n)
 let errors = errors + (abs(c_sjf - c_vwf) gt 5n) + (abs(c_stbf - c_vwf) gt 5n)
 
@@ -368,7 +371,7 @@ print first_phase_ok
 print power_uw
 print overshoot_mv
 print g_l1_p2 g_dac_p2d g_p2_p2d g_p2d_p1 g_p1_e2 g_n2_e2 g_e2_n2 g_p1_p1d g_p1d_p2
-print g_p1d_vw g_p2_e1 g_n1_e1 g_p1_sj g_vw_dac g_sj_l1 g_e1_n1 g_first_n2 g_first_p1
+print g_p1d_vw g_p2_e1 g_n1_p1 g_p1_sj g_vw_dac g_sj_l1 g_e1_n1 g_first_n2 g_first_p1
 print held_low_max held_high_min first_width_ns first_offset_ns early_level missing
 .endc
 .end

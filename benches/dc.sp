@@ -7,10 +7,11 @@ dc: whole modulator on transistors, sinc2 DC code over 128 periods
 * phase 1 starts on the first clock rising edge after it (7 us). 136
 * periods follow; meas/dc_code.py takes the bit of each period from
 * bits.txt and filters the last 128.
-* AVDD, the references and vcm come straight from their sources until the
-* simulator stops are mended; the clock comes through 50 ohm and the
-* inputs through 1 kohm.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
+* AVDD, the references and vcm come straight from their sources: with 2 ohm
+* on AVDD and 20 ohm on the references and vcm, the +0.5 FS run stopped in
+* the supply ramp (design notes 3.2). The clock comes through 50 ohm onto a
+* 0.5 pF pin and the inputs through 1 kohm.
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 .param vdiff = '0.6*vin_fs'
@@ -24,6 +25,7 @@ vvcm  vcm   0 pwl(0 0 2u {vcm})
 * ---------------------------------------------------------------- clock, power-down, input
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk  clkx  clk  50
+cpin  clk   0    0.5p   $ the clock pin's pad and trace
 vpd   pdx   0 pwl(0 0 2u {vdd} 6u {vdd} 6.001u 0)
 rpd   pdx   pd   1k
 vinp  inpx  0 pwl(0 0 2u {vcm + vdiff/2})

@@ -11,9 +11,9 @@ gain1: first integrator DC gain over a 0.6 Vpp differential output swing
 * amplifier input vg = gp - gn are read; the gain is the smallest ratio of
 * their changes between adjacent levels. The output common mode is read at
 * the same point of every period from the fourth on.
-* reltol 1e-3, chgtol 1e-13 and a 30 ns step give the gain within 0.1 dB
-* of a reltol 1e-4 run at 20 ns, for about a quarter of the CPU time.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
+* reltol 1e-4: at 1e-3 ngspice once stepped the power-down latch into its
+* other state (design notes 3.5).
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-15
 .include benches/gen/gain1.inc
 
 * ---------------------------------------------------------------- supplies and references, ramped from 0 V
@@ -23,6 +23,7 @@ vvcm  vcm   0 pwl(0 0 2u {vcm})
 * ---------------------------------------------------------------- clock and power-down
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk  clkx  clk  50
+cpin  clk   0    0.5p   $ the clock pin's pad and trace
 vpd   pdx   0 pwl(0 0 2u {vdd} 6u {vdd} 6.001u 0)
 rpd   pdx   pd   1k
 xclk  clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b

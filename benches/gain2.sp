@@ -10,7 +10,7 @@ gain2: second integrator DC gain over a 0.6 Vpp differential output swing
 * After the last level, v1 gets a 50 mV common-mode shift, the most that int1
 * may deliver, and the run goes on for shifted_periods more periods. The shift
 * is negative because Cs2 then adds to FIA2's own downward push.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-15
 .include benches/gen/gain2.inc
 
 .param shifted_periods = 8
@@ -24,6 +24,7 @@ vvcm  vcm   0 pwl(0 0 2u {vcm})
 * ---------------------------------------------------------------- clock and power-down
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk  clkx  clk  50
+cpin  clk   0    0.5p   $ the clock pin's pad and trace
 vpd   pdx   0 pwl(0 0 2u {vdd} 6u {vdd} 6.001u 0)
 rpd   pdx   pd   1k
 xclk  clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db e1 e1b n1 n1b l1 l1b e2 e2b n2 n2b

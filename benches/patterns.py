@@ -8,19 +8,14 @@ step1 and step2 run the whole front end: they get the input (vxp, vxn) and
 the decision (vd, vdb), one value pair per period. gain1 and gain2 drive the
 integrator input directly (vip, vin), one differential value per period.
 
-Sequence period k starts at START + k * PERIOD. START was set for a clock
-generator whose first phase 1 began at 9 us; the edge-timed one begins it at
-7 us, so START now falls on a phase-2 start and every edge below lands half
-a period later than its comment says. The input then changes 0.5 us into a
-phase 1 and the decision 1.5 us into a phase 2, after the DAC enable, so the
-plate moves between references late in the estimate. The benches read their
-figures at instants taken from the phase edges, so what they measure still
-holds; the alignment is an open item.
+Sequence period k starts at START + k * PERIOD, on the rising clock edge
+that starts phase 1 (the clock generator leaves power-down at 6 us and
+starts phase 1 at 7 us).
 The first integrator moves by a1 * (x - FS * d), FS = 0.6 V.
 """
 import os
 
-START = 9e-6
+START = 7e-6
 PERIOD = 4e-6
 EDGE = 1e-9
 FULL_SCALE = 0.6

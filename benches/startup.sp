@@ -8,7 +8,7 @@ startup: AVDD ramp from 0 V, then power-down released
 * the first complete period (phase 2 ends) and the first recharge of each
 * reservoir to within 10 mV of AVDD. Both bootstrap capacitors must be within
 * 10 mV of AVDD when that first period ends; if not, 30 us is reported.
-.options num_threads=1 method=gear reltol=1e-3 chgtol=1e-15 cshunt=1e-15
+.options num_threads=1 method=gear reltol=1e-4 cshunt=1e-15
 .include analog/wt_modulator.spice
 
 * ---------------------------------------------------------------- supplies and references
@@ -20,6 +20,7 @@ vvcm  vcm   0 pwl(0 0 2u {vcm})
 * ---------------------------------------------------------------- clock, power-down, input at zero
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk  clkx  clk  50
+cpin  clk   0    0.5p   $ the clock pin's pad and trace
 vpd   pdx   0 pwl(0 0 2u {vdd} 4u {vdd} 4.001u 0)
 rpd   pdx   pd   1k
 rinp  vcm   vinp 1k

@@ -27,6 +27,7 @@ vrefn refn  0 pwl(0 0 2u {vrefn})
 vvcm  vcm   0 pwl(0 0 2u {vcm})
 vclk  clkx  0 pulse(0 {vstart} 1u 1n 1n 999n 2u)
 rclk  clkx  clk  50
+cpin  clk   0    0.5p   $ the clock pin's pad and trace
 vpd   pdx   0 pwl(0 0 2u {vstart} 6u {vstart} 6.001u 0)
 rpd   pdx   pd   1k
 rxp   xpx   vinp 1k

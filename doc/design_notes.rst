@@ -114,6 +114,26 @@ Design notes
    tool's unit check expects, so the bench is listed as_printed. It is a
    matched-schematic figure; the mismatch rows are still open.
 
+1.13 Ci1 charge moved in phase 1 through the floating inverters
+   The dc runs gave codes 0.6 to 1.5 % above the input at +-0.5 of full scale
+   (3.8). A 107 us dc run at tt_1v20_27c (schematic, +-0.5 FS, scratch copy of
+   benches/dc.sp saving the plates, int1's inputs and outputs) fitted the
+   change of int1's state each period, Ci1 (out - g), to
+   dq = c0 - 0.2497 Vr(k) + 0.0090 Vr(k-1), where Vr is the DAC voltage on
+   the plates: the previous period's DAC level left 3.6 % of itself behind,
+   which puts the code 0.8 % above the input at +0.5 FS. The level-shift
+   select n1 stayed high through phase 1, so Ccls1 tied out to the inverter
+   output vo, whose sources float in phase 1. At the start of phase 1 the
+   plate steps from Vr to the input while the input reset is still closing;
+   the step moved the amplifier input by tens of millivolts, the floating
+   inverters moved vo, and Ccls1 carried that onto out, so Ci1's charge changed
+   by an amount set by Vr(k-1). Fix: n1 is decoded from s1 and the delayed
+   master, so it is the level shift of phase 2 only and falls with p2; in
+   phase 1 the Ccls1 plates float and out carries only Ci1. The same run then
+   fitted dq = 0.0751 - 0.2497 Vr(k) + 0.00001 Vr(k-1), which balances at a
+   code of 0.4998 for +0.5 FS. The clkgen bench checks that n1 falls within
+   5 ns of p2 and at least 5 ns before p1 rises.
+
 2. DAC switches
 ---------------
 
@@ -133,22 +153,36 @@ Design notes
    0 V with uic and ramp the supplies, references and inputs in 2 us with
    power-down held, as a real power-up does.
 
-3.2 Timestep too small on nodes with almost no capacitance
+3.2 Timestep too small
    Whole-modulator runs of the first landing stopped with "timestep too
    small" on strobe and DAC edges, where the clock generator's weak ramp
-   detectors switch. ngspice named whichever driven node converged worst
-   (avdd, refp, clk, pd), so the node it names is only a hint. 3 fF wire
-   loads and a 1 fF floor on every node (cshunt) took runs further but did
-   not cure them. The ramps are gone (5.6) and so are the long-channel stages
-   that replaced them (5.10). With the stacked delay stages, 60 us runs at
-   tt and ff all completed (eight of eight), while ss still stops in three
-   of four cases, either during the AVDD ramp near 0.45 V or 50 to 70 ns
-   after a phase edge. In the sign-off run at the settings of 3.5, three of
-   twelve dc runs at tt stopped on a clock edge (128, 453 and 465 us), as did
-   gain1 at ff (132 us) and gain2 at ss (63 us). With 2 ohm on AVDD and 20
-   ohm on the references and vcm the runs stopped earlier still, so the
-   benches take them straight from their sources for now. These stops are
-   not mended.
+   detectors switch; 3 fF wire loads and a 1 fF floor on every node
+   (cshunt) took runs further but did not cure them. The ramps are gone
+   (5.6), and so are the long-channel stages (5.10) and the stacked stages
+   (5.12) that replaced them.
+
+   What the later stops have in common (signoff sim and scratch runs,
+   schematic): at tt and ff every stop fell just after a phase-2 start, 46
+   to 51 ns in at tt, where the strobe rises, and about 28 ns in at ss, where
+   the first delay stages switch; at ss some runs stop in the AVDD ramp near
+   0.45 V instead. ngspice cuts the step to its minimum (1e-18 s here) and
+   then fails Newton at that step (the printed 1.25e-19 s is the minimum
+   over eight), so these are Newton failures at a fixed state, not a
+   truncation-error limit. The node it names is the first node that fails
+   the convergence test, clk in most runs, and does not locate the cause.
+   A given stop is robust to gmin (1e-11) and to the Newton iteration limit
+   (itl4 = 100), but moves or disappears with anything that changes the
+   time steps (solver, reltol, chgtol, cshunt, trtol), and then other stops
+   appear elsewhere. Neither the 0.5 pF clock pin (3.9), nor KLU, nor the
+   stages without floating inner nodes (5.12) removed them.
+
+   At reltol 1e-4 with cshunt 1e-15 (3.5) the dc runs at tt completed at
+   -0.5, 0 and +0.5 of full scale. Without cshunt, three of six gain1 and
+   gain2 runs at the three corners stopped, against one of six with it. With
+   2 ohm on AVDD and 20 ohm on the references and vcm, the +0.5 FS dc run
+   stopped at 0.76 us in the AVDD ramp, so the dc bench still takes them
+   straight from its sources; the power bench has them (7.17 uW at tt).
+   The stops that remain are listed in signoff/pending with their times.
 
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
@@ -159,11 +193,12 @@ Design notes
 
 3.4 CPU time
    The table below gives the elapsed time of each run in one whole sign-off
-   run of signoff/wasp_tally.toml (schematic, .ci/run on a clean clone, eight
-   cores, one ngspice thread a run, up to ten runs at once, so a run's CPU
-   time is at most its elapsed time). The whole .ci/run took 2752 s, of which
-   the spec check of wasp_tally took 2408 s and wt_int1 310 s. The
-   dc_error_corners samples run at tt only.
+   run of signoff/wasp_tally.toml (schematic, signoff run in the project
+   tree, eight cores, one ngspice thread a run, up to ten runs at once, so a
+   run's CPU time is at most its elapsed time). The run took 47 minutes, of
+   which the spec check took 2779 s; signoff/wt_int1.toml took about 8
+   minutes more. The dc_error_corners samples run at tt only. The benches
+   with latches run at reltol 1e-4 (3.5).
 
    .. list-table::
       :header-rows: 1
@@ -174,48 +209,48 @@ Design notes
         - ff_1v26_85c
         - limit
       * - dc (each of 12 runs)
-        - 15.9 to 20.2 min (4.6 min where a run stops at 128 us)
+        - 21.3 to 24.6 min (3.9 min where a run stops at 93 us)
         - not run
         - not run
         - 3 min
       * - power
-        - 3.3 min
+        - 4.8 min
         - not run
         - not run
         - 3 min
       * - startup
-        - 0.8 min
-        - 0.8 min
-        - 0.7 min
+        - 1.1 min
+        - 1.2 min
+        - 1.1 min
         - 3 min
       * - gain1
-        - 5.9 min
-        - 5.9 min
-        - 3.2 min (stops at 132 us)
+        - 7.4 min
+        - under 0.1 min (stops at 0.81 us)
+        - 7.1 min
         - 2 min
       * - gain2
-        - 5.5 min
-        - 1.4 min (stops at 63 us)
-        - 4.6 min
+        - 7.2 min
+        - 6.9 min
+        - 6.2 min
         - 2 min
       * - step1 (each edge)
-        - 4.9 min
-        - 5.0 min
-        - 3.0 min
+        - 4.4 to 4.6 min
+        - 4.6 min
+        - 4.2 to 4.3 min
         - 2 min
       * - step2 (each edge)
-        - 5.9 min
-        - 6.1 min
-        - 5.6 min
+        - 5.6 to 5.9 min
+        - 6.2 min
+        - 5.7 to 5.8 min
         - 2 min
       * - stab1, stab2
-        - 0.2 min
-        - 0.2 min
-        - 0.2 min
+        - 0.3 min
+        - 0.2 to 0.3 min
+        - 0.2 to 0.3 min
         - 2 min
       * - clkgen
         - 0.5 min
-        - 0.5 min
+        - 0.6 min
         - 0.5 min
         - 2 min
       * - bootsw
@@ -225,11 +260,39 @@ Design notes
         - 2 min
 
    The comp bench took 47, 62 and 57 s of CPU at tt, ss and ff in scratch
-   runs of the same netlist. A whole-modulator run needs about 800 accepted
-   time points a period at reltol 1e-3 and chgtol 1e-15, most of them at the
-   phase edges, and about 1.5 ms of CPU per Newton iteration for its 330 MOS.
-   The caps of 3 and 2 minutes are not met; the faster settings of 3.5 are
-   wrong, and the locked windows are not shortened.
+   runs of the same netlist.
+
+   Where the time goes, from scratch runs of benches/dc.sp at tt_1v20_27c
+   (schematic, +0.5 FS): at reltol 1e-3 a period takes about 750 accepted
+   time points, of which about 560 fall in some seventeen bursts of 8 to 90
+   points, one at each clock edge and at each edge event that follows it
+   (p2 and p1 edges, the strobe and comparator, the enable and DAC, the
+   estimate and level-shift edges). ngspice lets a step grow at most
+   two-fold, so each isolated edge costs about a dozen points to grow the
+   step back. 29 % of the attempted points are rejected by the truncation
+   error test, and 90 % of the CPU goes into device evaluation (39.7 of
+   44.3 s on 27 us), so the CPU follows the number of points times the
+   number of MOS.
+
+   Attempts at the caps, each on a scratch run:
+
+   - chgtol 1e-13: three times faster, and wrong (3.5).
+   - trtol 20, trap, and reltol 2e-3 with trtol 20, on 87 us at +0.5 FS:
+     355, 409 and 247 points a period against 750, 92, 92 and 62 s of CPU
+     against 155 s. The per-period fit of int1's state (1.13) leaves a
+     residual of 3e-6 V at reltol 1e-3 and chgtol 1e-15; it leaves 3e-4 V with
+     trtol 20, whose fit also balances 0.3 % of FS low, 2.7e-3 V with
+     reltol 2e-3 and 0.045 V with trap. Rejected.
+   - KLU instead of the sparse solver: the same points and CPU (44.3 s
+     against 43.6 s on 27 us); the 0 and +0.5 FS dc runs at tt still
+     stopped, at 249 and 117 us (3.2).
+   - Current-starved delay stages (5.12): 22 fewer MOS and 8 % fewer points,
+     32.8 s against 43.6 s on 27 us.
+   - reltol 1e-4, which the latches need (3.5), costs 1.5 times reltol 1e-3.
+
+   The caps of 3 and 2 minutes are not met: a whole-modulator run needs at
+   least about seventeen edge bursts a period for 136 periods, and the
+   locked windows are not shortened.
 
 3.5 Loose charge tolerance flips latches
    A charge tolerance of 0.1 pC (chgtol 1e-13) made whole-modulator runs
@@ -242,6 +305,16 @@ Design notes
    a 56 us run). Fix: chgtol 1e-15 with reltol 1e-3 in every bench that
    holds a latch. The same 56 us run then fired all 12 strobes and ready
    edges, as a reltol 1e-4 run does, in 97 s of CPU against 125 s.
+   It was not enough either. gain1 at ff_1v26_85c (signoff sim, schematic)
+   at reltol 1e-3 and chgtol 1e-15 missed one phase 2 at 65 us: ngspice
+   took a 0.78 ns step across the rising edge of n2 and landed in the other
+   state of the power-down latch (pdi rose from 0 to 1.2 V in that one
+   step, with pd at 0 V), which held the phases off for a period. The same
+   run at reltol 1e-4 keeps pdi below 17 mV. Fix: reltol 1e-4 in every
+   bench with latches. It costs 1.5 times the CPU of reltol 1e-3 with
+   chgtol 1e-15 on a 27 us dc run (48.1 s against 32.8 s); with chgtol
+   1e-15 kept at reltol 1e-4 it costs 2.1 times, so the default charge
+   tolerance is kept there.
 
 3.6 Figures printed from aborted runs
    step1 printed a figure from an aborted transient, because a failed measure
@@ -258,13 +331,26 @@ Design notes
    sign in the minimum.
 
 3.8 DC gain error of the loop
-   The completed dc runs at tt_1v20_27c give codes of 1.006 to 1.015 times the
-   input at +-0.5 of full scale and 0.000 to 0.002 at zero (0.529 % FS at
-   +0.5 FS without mismatch, against 0.5 %), so the loop has a gain error of
-   about 1 % with little offset. The sinc2 window alone leaves about 0.1 %.
-   The cause is not found yet. A candidate is the DAC enable, which is
-   cleared by the divider at the clock edge, about 15 ns before phase 2
-   ends, so the Cs1 plates float for that time while int1 still amplifies.
+   The completed dc runs of the earlier circuit at tt_1v20_27c gave codes of
+   1.006 to 1.015 times the input at +-0.5 of full scale and 0.000 to 0.002
+   at zero (0.529 % FS at +0.5 FS without mismatch, against 0.5 %). The
+   sinc2 window alone leaves about 0.1 %: an ideal loop with these
+   coefficients, 200 random starts, gives at most 0.14 % at -0.5, 0 and
+   +0.5 FS. The cause was the level-shift select holding Ccls1 on the
+   floating inverters in phase 1 (1.13). The other candidate, the DAC
+   enable cleared about 15 ns before p2 falls, is not the cause: with the
+   enable unchanged and the fix of 1.13, the state fit balances at 0.4998
+   for +0.5 FS.
+
+3.9 Clock pin without capacitance
+   The benches drove clk through 50 ohm onto the clock generator's gates
+   alone, a few femtofarads, so the pin's time constant was about 0.25 ps.
+   A dc run at tt_1v20_27c and 0 FS (schematic) stopped at 113 us naming
+   clk; the same run with 0.5 pF on the pin passed that point (scratch runs
+   to 120 us). Fix: every bench that drives the modulator's clock puts
+   0.5 pF on the pin for its pad and trace. Later stops still named clk
+   (3.2), so the pin capacitance makes the bench realistic but is not the
+   cure of those stops.
 
 4. Comparator
 -------------
@@ -368,6 +454,21 @@ Design notes
    power-down was undefined until the enable latch got its reset. Fix: the
    synchroniser is an AOI gate driven by pd directly, so the divider is held
    from the start of the ramp and leaves reset only while clk is low.
+
+5.12 Stacked delay stages leaving inner nodes floating
+   The stages of 5.10, three minimum devices in series on each side with
+   their gates tied, float their inner nodes whenever the stack is off. In
+   a dc run at tt_1v20_27c that stopped at 93.05 us (signoff sim, schematic,
+   +0.5 FS), the last accepted point had eight such nodes outside the rails,
+   up to 1.34 V on a 1.2 V supply and down to -75 mV, pushed by the gate
+   edges. Fix: each stage is a current-starved inverter, a short switch on
+   the output and a weak device (L = 0.3 um) on the rail side whose gate is
+   tied to the other rail, so every inner node has a path to its rail. The
+   clock generator drops from 200 to 178 MOS, the clkgen bench passes at tt,
+   ss and ff with guards of 7.78, 11.34 and 5.68 ns, and a 27 us dc run at
+   tt needs 3,798 accepted points and 32.8 s of CPU against 4,129 points and
+   43.6 s with the stacks (scratch runs of benches/dc.sp, schematic). The
+   simulator stops of 3.2 did not go away with it.
 
 6. Bootstrapped switch
 ----------------------

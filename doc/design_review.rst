@@ -139,9 +139,9 @@ its fix and the run that covers it.
      - No resistor ramp or slow detector in wt_clkgen. The strobe follows the join through
        a gate chain and the DAC enable follows the comparator's ready output.
      - Every dc run of the sign-off completing 136 periods (dc_code.py fails otherwise);
-       clkgen_phase_order at all three corners. Nine of twelve dc runs at tt completed in
-       the last sign-off run; the other three stop on clock edges and stand in
-       signoff/pending.
+       clkgen_phase_order at all three corners. In the last sign-off run the three dc
+       runs without mismatch completed; the mismatch samples that stop stand in
+       signoff/pending with their times (design_notes.rst 3.2).
    * - R2
      - int1's output common mode falls from 553 to 433 mV over 40 periods and the lowest
        gain is 42.9 dB at tt (37.8 dB at ff).
@@ -153,9 +153,10 @@ its fix and the run that covers it.
      - One dc run takes about 12 minutes of CPU and gain1 6 min 45 s, past CI's 120 minutes
        on two cores.
      - serious
-     - A clock generator of short stacked delay stages, tolerances checked against a tight
-       run, only the needed nodes saved. The caps are not met yet (17 to 20 minutes a
-       whole-modulator run), and the faster settings tried gave wrong results.
+     - A clock generator of current-starved delay stages, tolerances checked against a
+       tight run, only the needed nodes saved. The caps are not met (about 22 minutes a
+       whole-modulator run at the reltol of 1e-4 that the latches need), and the faster
+       settings tried gave wrong results (design_notes.rst 3.4, 3.5).
      - CPU time of every bench at every corner in design_notes.rst 3.4; run_time_caps in
        signoff/pending.
    * - 15

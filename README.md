@@ -39,29 +39,29 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 
 | figure | value | specification | bench, corner, view |
 |---|---|---|---|
-| DC code error at -0.5, 0, +0.5 FS | 0.529 % FS at +0.5 FS; the -0.5 and 0 FS runs stop with ngspice "timestep too small" at 465 and 128 us | at most 0.5 % FS | dc, tt, schematic |
-| DC code error, three mismatch samples | 0.29 to 0.58 % FS in eight runs; one 0 FS run stops at 453 us | at most 1 % FS | dc, tt with fixed-seed mismatch, schematic |
-| analog power | 6.98 uW (6.89 uW from AVDD) | at most 20 uW | power, tt, schematic |
-| int1 lowest gain over 0.6 Vpp | 67.2 dB (67.4 at ss; the ff run stops, 56.8 dB from a reltol 1e-4 run) | at least 55 dB | gain1, all three corners, schematic |
-| int2 lowest gain over 0.6 Vpp | 59.9 dB (56.5 at ff; the ss run stops, 56.4 dB from a reltol 1e-4 run of the earlier clock generator) | at least 55 dB | gain2, all three corners, schematic |
-| int1 output common mode, largest distance from vcm | 21.4 mV (17.6 at ss; the ff run stops) | at most 50 mV | gain1, schematic |
-| int2 output common mode, largest distance from vcm | 25.6 mV (26.3 at ff; the ss run stops) | at most 50 mV | gain2, schematic |
+| DC code error at -0.5, 0, +0.5 FS | 0.000 % FS at all three (codes -0.5, 0, +0.5) | at most 0.5 % FS | dc, tt, schematic |
+| DC code error, three mismatch samples | 0.00 to 0.19 % FS in eight runs; the +0.5 FS sample 2 stops at 93 us | at most 1 % FS | dc, tt with fixed-seed mismatch, schematic |
+| analog power | 7.17 uW (7.08 uW from AVDD), with 2 ohm on AVDD and 20 ohm on the references and vcm | at most 20 uW | power, tt, schematic |
+| int1 lowest gain over 0.6 Vpp | 67.8 dB (58.2 at ff; the ss run stops in the AVDD ramp at 0.81 us) | at least 55 dB | gain1, all three corners, schematic |
+| int2 lowest gain over 0.6 Vpp | 59.9 dB (56.4 worst, ss) | at least 55 dB | gain2, all three corners, schematic |
+| int1 output common mode, largest distance from vcm | 3.6 mV (4.0 at ff; the ss run stops) | at most 50 mV | gain1, schematic |
+| int2 output common mode, largest distance from vcm | 26.0 mV (27.6 worst, ff) | at most 50 mV | gain2, all three corners, schematic |
 | int1 output change, 100 mV AVDD step | 0.016 mV worst of both edges at all three corners | at most 1 mV | step1, schematic |
-| int2 output change, 100 mV AVDD step | 0.24 mV worst (tt, rising) | at most 1 mV | step2, all three corners, both edges, schematic |
+| int2 output change, 100 mV AVDD step | 0.15 mV worst (ss, rising) | at most 1 mV | step2, all three corners, both edges, schematic |
 | int1 phase margin | 92.5 deg (91.9 worst, ss) | at least 60 deg | stab1, all three corners, schematic |
 | int2 phase margin | 92.9 deg (91.4 worst, ss) | at least 60 deg | stab2, all three corners, schematic |
 | start-up to settled phases and reservoirs | 9.01 us (9.02 worst, ss) | at most 20 us | startup, all three corners, schematic |
-| clock phase-order errors | 0 at all three corners (0 at both crossings, scratch runs) | 0 | clkgen, schematic |
-| smallest guard between edges | 8.49 ns (5.65 at ff) | at least 5 ns | clkgen, all three corners, schematic |
-| strobe after the sum join, DAC enable after the strobe | 17.7 ns, 3.7 ns (28.2 and 5.5 ns at ss) | settled sum, ready before the backstop | clkgen, tt, scratch run, schematic |
-| clock generator power | 1.73 uW (2.13 at ff) | at most 4 uW | clkgen, scratch runs, schematic |
+| clock phase-order errors | 0 at all three corners | 0 | clkgen, schematic |
+| smallest guard between edges | 7.78 ns (5.68 at ff) | at least 5 ns | clkgen, all three corners, schematic |
+| strobe after the sum join, DAC enable after the strobe | 15.1 ns and 3.7 ns (10.9 and 2.9 ns at ff, 22.4 and 5.5 ns at ss) | settled sum, ready before the backstop | clkgen, all three corners, schematic |
+| clock generator power | 1.72 uW (2.19 at ff) | at most 4 uW | clkgen, all three corners, schematic |
 | bootstrapped switch on-resistance | 120 ohm (144 worst, ss) | under 300 ohm | bootsw, all three corners, schematic |
-| comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, scratch run, schematic |
+| comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, scratch run of the earlier netlist, schematic |
 
 ## Use
 
 The main job runs the whole modulator at typical and prints its DC code error. Each of its
-three runs takes about 20 minutes of CPU:
+three runs takes about 22 minutes of CPU:
 
     make dc
 
