@@ -162,10 +162,11 @@ Design notes
    (5.12) that replaced them.
 
    What the later stops have in common (signoff sim and scratch runs,
-   schematic): at tt and ff every stop fell just after a phase-2 start, 46
-   to 51 ns in at tt, where the strobe rises, and about 28 ns in at ss, where
-   the first delay stages switch; at ss some runs stop in the AVDD ramp near
-   0.45 V instead. ngspice cuts the step to its minimum (1e-18 s here) and
+   schematic): of sixteen stops after the ramp, fifteen fell just after a
+   phase-2 start, 46 to 51 ns in at tt where the time was printed that
+   finely, where the strobe rises, and about 28 ns in at ss, where the first
+   delay stages switch; one gain2 run at ss stopped at a phase-1 start. At
+   ss some runs stop in the AVDD ramp near 0.45 V instead. ngspice cuts the step to its minimum (1e-18 s here) and
    then fails Newton at that step (the printed 1.25e-19 s is the minimum
    over eight), so these are Newton failures at a fixed state, not a
    truncation-error limit. The node it names is the first node that fails
@@ -197,8 +198,10 @@ Design notes
    tree, eight cores, one ngspice thread a run, up to ten runs at once, so a
    run's CPU time is at most its elapsed time). The run took 47 minutes, of
    which the spec check took 2779 s; signoff/wt_int1.toml took about 8
-   minutes more. The dc_error_corners samples run at tt only. The benches
-   with latches run at reltol 1e-4 (3.5).
+   minutes more. .ci/run on a clean clone of the same sources then took
+   3115 s, exit 0, SIGNOFF OPEN for both configurations, with the same
+   figures; its dc runs took 21.2 to 25.0 minutes each. The dc_error_corners
+   samples run at tt only. The benches with latches run at reltol 1e-4 (3.5).
 
    .. list-table::
       :header-rows: 1
@@ -459,9 +462,9 @@ Design notes
    The stages of 5.10, three minimum devices in series on each side with
    their gates tied, float their inner nodes whenever the stack is off. In
    a dc run at tt_1v20_27c that stopped at 93.05 us (signoff sim, schematic,
-   +0.5 FS), the last accepted point had eight such nodes outside the rails,
-   up to 1.34 V on a 1.2 V supply and down to -75 mV, pushed by the gate
-   edges. Fix: each stage is a current-starved inverter, a short switch on
+   +0.5 FS), the last accepted point had eight inner nodes outside the
+   rails, six of them in delay stages, up to 1.34 V on a 1.2 V supply and
+   down to -75 mV, pushed by the gate edges. Fix: each stage is a current-starved inverter, a short switch on
    the output and a weak device (L = 0.3 um) on the rail side whose gate is
    tied to the other rail, so every inner node has a path to its rail. The
    clock generator drops from 200 to 178 MOS, the clkgen bench passes at tt,

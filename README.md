@@ -56,7 +56,7 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 | strobe after the sum join, DAC enable after the strobe | 15.1 ns and 3.7 ns (10.9 and 2.9 ns at ff, 22.4 and 5.5 ns at ss) | settled sum, ready before the backstop | clkgen, all three corners, schematic |
 | clock generator power | 1.72 uW (2.19 at ff) | at most 4 uW | clkgen, all three corners, schematic |
 | bootstrapped switch on-resistance | 120 ohm (144 worst, ss) | under 300 ohm | bootsw, all three corners, schematic |
-| comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, scratch run of the earlier netlist, schematic |
+| comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, scratch run, schematic |
 
 ## Use
 
