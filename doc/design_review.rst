@@ -154,7 +154,7 @@ its fix and the run that covers it.
        on two cores.
      - serious
      - A clock generator of current-starved delay stages, tolerances checked against a
-       tight run, only the needed nodes saved. The caps are not met (about 22 minutes a
+       tight run, only the needed nodes saved. The caps are not met (21 to 25 minutes a
        whole-modulator run at the reltol of 1e-4 that the latches need), and the faster
        settings tried gave wrong results (design_notes.rst 3.4, 3.5).
      - CPU time of every bench at every corner in design_notes.rst 3.4; run_time_caps in

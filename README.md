@@ -61,7 +61,7 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 ## Use
 
 The main job runs the whole modulator at typical and prints its DC code error. Each of its
-three runs takes about 22 minutes of CPU:
+three runs takes 21 to 25 minutes of CPU:
 
     make dc
 
