@@ -53,8 +53,9 @@ xp  a    enb  b    avdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
 * ------------------------------------------------------------------
 * Delay stages
 * ------------------------------------------------------------------
-* Each stage is a current-starved inverter on a MIM load, about 9 ns at
-* tt, 6 ns at ff and 15 ns at ss. A short switch, gated by the input, sits
+* Each stage is a current-starved inverter on a MIM load. One stage and
+* the gate after it take 7.8 ns at tt, 5.7 ns at ff and 11.3 ns at ss (the
+* p2 to p2d guard of the clkgen bench). A short switch, gated by the input, sits
 * on the output; the current comes from a weak device whose gate is tied
 * to the other rail, so it is always on and never switches. Every inner
 * node therefore has a path to its rail. Two earlier forms stopped
