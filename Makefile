@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v20_27c
 PYTHON  ?= python3
 
-.PHONY: all deps dc sim patterns test pytest signoff pending clean
+.PHONY: all deps dc sim crossings patterns test pytest signoff pending clean
 
 all: test
 
@@ -22,6 +22,16 @@ dc: deps patterns
 # one bench at one corner, e.g. make sim BENCH=gain1
 sim: deps patterns
 	signoff sim signoff/wasp_tally.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- crossing corners (outside CI)
+CROSSINGS       := ss_1v26_m20c ff_1v14_85c ss_1v14_m20c_bcs ff_1v26_85c_wcs
+CROSSING_BENCHES := clkgen comp bootsw stab1 stab2 startup gain1 gain2
+
+crossings: deps patterns
+	@for corner in $(CROSSINGS); do \
+	    signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	        --out build/crossings/$$corner || exit 1; \
+	done
 
 # ---------------------------------------------------------------- generated bench inputs
 patterns: benches/gen/gain1.inc

@@ -38,7 +38,8 @@ xld   d    0 cparasitic c=20f
 xldb  db   0 cparasitic c=20f
 
 .save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avdd) v(refp) v(refn) v(vcm)
-.tran 100n 105u uic
+* Steps held to 20 ns, as in dc.sp
+.tran 100n 105u 0 20n uic
 
 .control
 run

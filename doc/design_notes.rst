@@ -181,9 +181,20 @@ Design notes
    -0.5, 0 and +0.5 of full scale. Without cshunt, three of six gain1 and
    gain2 runs at the three corners stopped, against one of six with it. With
    2 ohm on AVDD and 20 ohm on the references and vcm, the +0.5 FS dc run
-   stopped at 0.76 us in the AVDD ramp, so the dc bench still takes them
-   straight from its sources; the power bench has them (7.17 uW at tt).
-   The stops that remain are listed in signoff/pending with their times.
+   stopped at 0.76 us in the AVDD ramp.
+
+   The benches that stopped all ran with ngspice's default largest step,
+   the smaller of the print step and a fiftieth of the run, which is 100 ns
+   in dc, gain1, gain2, power and startup (20 ns in the step benches). The failing ss gain1
+   run had taken only 23 time points by 0.81 us, about 35 ns each through
+   the AVDD ramp, where the power-down synchroniser and the delay stages
+   come out of their undefined states. Fix: every whole-modulator and
+   integrator bench holds the step to 20 ns (.tran's fourth argument). The
+   two stops that were left both ran through with it (schematic): gain1 at
+   ss_1v14_m20c gave 67.5 dB and 3.5 mV, and the +0.5 FS dc sample 2 at tt
+   gave 0.048 % FS in 1355 s of CPU, about what it cost before. The dc
+   bench then takes AVDD through 2 ohm and the references and vcm through
+   20 ohm, as the power bench does.
 
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
