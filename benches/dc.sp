@@ -53,6 +53,5 @@ let phase2 = v(xmod.xfe.p2)
 set wr_singlescale
 set wr_vecnames
 wrdata bits.txt dbit phase2
-rusage totcputime
 .endc
 .end
