@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------
 """Writes benches/gen/*.inc, the PWL sources of the integrator benches.
 
-step1 and step2 run the whole front end: they get the input (vxp, vxn) and
-the decision (vd, vdb), one value pair per period. gain1 and gain2 drive the
-integrator input directly (vip, vin), one differential value per period.
+step1, step2 and offset1 run the whole front end: they get the input (vxp,
+vxn) and the decision (vd, vdb), one value pair per period. gain1 and gain2
+drive the integrator input directly (vip, vin), one differential value per
+period.
 
 Sequence period k starts at START + k * PERIOD, on the rising clock edge
 that starts phase 1 (the clock generator leaves power-down at 6 us and
@@ -26,6 +27,7 @@ STEP_DOWN_1 = (0.3, 1)      # int1 output -75 mV
 HOLD = (0.6, 1)             # no net charge into int1
 PULSE_UP_2 = [(0.0, -1), (0.0, 1)]     # v1 up 150 mV for one period: int2 output +75 mV
 PULSE_DOWN_2 = [(0.0, 1), (0.0, -1)]   # int2 output -75 mV
+OFFSET_PAIRS = 4
 
 # gain benches, one differential level a period: gain1 puts it on int1's
 # sampling plates and gain2 half of it on int2's input, so either integrator
@@ -44,6 +46,8 @@ SEQUENCES = {
     "step1": [STEP_UP_1] * 2 + [HOLD] * 6,
     # int2 held at +0.15 V; the supply step falls in period 8
     "step2": PULSE_UP_2 * 2 + [HOLD] * 6,
+    # zero input with the idle bit pattern, int1 swinging between +-75 mV
+    "offset1": [STEP_UP_1] + [(0.0, 1), (0.0, -1)] * OFFSET_PAIRS,
 }
 
 
