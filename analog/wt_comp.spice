@@ -27,14 +27,14 @@ xnb  y    b  avss  avss  sg13_lv_nmos w={wnb} l=0.13u ng=1  $ set by the power-u
 
 * tail and input pair
 xtail   tail    clk     avss  avss  sg13_lv_nmos w=1u    l=0.13u ng=1  $ strong switch, so the latch regenerates
-xinp    dp      inp     tail  avss  sg13_lv_nmos w=8u    l=1u    ng=4  $ 8 um2, about 2 mV pair sigma
-xinn    dn      inn     tail  avss  sg13_lv_nmos w=8u    l=1u    ng=4  $ same
+xinp    dp      inp     tail  avss  sg13_lv_nmos w=4u    l=1u    ng=2  $ 4 um2, 2.8 mV pair sigma
+xinn    dn      inn     tail  avss  sg13_lv_nmos w=4u    l=1u    ng=2  $ same
 
 * regenerative latch
-xlatnp  setb    resetb  dp    avss  sg13_lv_nmos w=2u    l=0.5u  ng=1  $ 1 um2, 1u/0.25u added 4.5 mV of offset
-xlatnn  resetb  setb    dn    avss  sg13_lv_nmos w=2u    l=0.5u  ng=1  $ same
-xlatpp  setb    resetb  avdd  avdd  sg13_lv_pmos w=2u    l=0.5u  ng=1  $ matched to the nmos half for offset
-xlatpn  resetb  setb    avdd  avdd  sg13_lv_pmos w=2u    l=0.5u  ng=1  $ same
+xlatnp  setb    resetb  dp    avss  sg13_lv_nmos w=1u    l=0.25u ng=1  $ fast regeneration, offset reaches the input reduced
+xlatnn  resetb  setb    dn    avss  sg13_lv_nmos w=1u    l=0.25u ng=1  $ same
+xlatpp  setb    resetb  avdd  avdd  sg13_lv_pmos w=1u    l=0.25u ng=1  $ loop gain well above one at balance
+xlatpn  resetb  setb    avdd  avdd  sg13_lv_pmos w=1u    l=0.25u ng=1  $ same
 
 * regeneration capacitors
 * About 40 fF per latch node sets the regeneration time constant near a few ns.

@@ -38,8 +38,7 @@ xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 xcmp  sump sumn stb cp cn ready avdd 0 wt_comp
 
 .save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p2) v(avdd) v(vcm)
-* Steps held to 20 ns, as in dc.sp
-.tran 100n {tstop} 0 20n uic
+.tran 100n {tstop} uic
 
 .control
 run

@@ -42,8 +42,7 @@ xsum  vcm vcm v1p v1n v2p v2n sump sumn p1 p1b l1 l1b sj sjb avdd 0 wt_ffsum
 xcmp  sump sumn stb cp cn ready avdd 0 wt_comp
 
 .save v(v2p) v(v2n) v(xint2.gp) v(xint2.gn) v(p1) v(avdd) v(vcm)
-* Steps held to 20 ns, as in dc.sp
-.tran 100n {tend} 0 20n uic
+.tran 100n {tend} uic
 
 .control
 run

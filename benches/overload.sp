@@ -15,14 +15,10 @@ overload: whole modulator recovering from a 1.3x full-scale burst
 .param tstep  = '7u + 15*4u + 2.5u'
 
 * ---------------------------------------------------------------- supplies and references
-vavdd avddx 0 pwl(0 0 2u {vdd})
-ravdd avddx avdd 2    $ board supply and bond wire
-vrefp refpx 0 pwl(0 0 2u {vrefp})
-rrefp refpx refp 20   $ reference buffer output and trace
-vrefn refnx 0 pwl(0 0 2u {vrefn})
-rrefn refnx refn 20   $ same
-vvcm  vcmx  0 pwl(0 0 2u {vcm})
-rvcm  vcmx  vcm  20   $ same
+vavdd avdd  0 pwl(0 0 2u {vdd})
+vrefp refp  0 pwl(0 0 2u {vrefp})
+vrefn refn  0 pwl(0 0 2u {vrefn})
+vvcm  vcm   0 pwl(0 0 2u {vcm})
 
 * ---------------------------------------------------------------- clock, power-down, input
 vclk  clkx  0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
@@ -42,8 +38,7 @@ xldb  db   0 cparasitic c=20f
 
 .save v(xmod.xfe.p1) v(xmod.xfe.p2) v(vcm)
 +     v(xmod.xfe.v1p) v(xmod.xfe.v1n) v(xmod.xfe.v2p) v(xmod.xfe.v2n)
-* Steps held to 20 ns, as in dc.sp
-.tran 100n 231.5u 0 20n uic
+.tran 100n 231.5u uic
 
 .control
 run

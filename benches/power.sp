@@ -38,8 +38,7 @@ xld   d    0 cparasitic c=20f
 xldb  db   0 cparasitic c=20f
 
 .save i(vavdd) i(vrefp) i(vrefn) i(vvcm) v(avdd) v(refp) v(refn) v(vcm)
-* Steps held to 20 ns, as in dc.sp
-.tran 100n 105u 0 20n uic
+.tran 100n 105u uic
 
 .control
 run

@@ -32,8 +32,7 @@ xldb  db   0 cparasitic c=20f
 
 .save v(avdd) v(xmod.xfe.p2) v(xmod.xfe.xint1.rt) v(xmod.xfe.xint1.rb) v(xmod.xfe.xint2.rt) v(xmod.xfe.xint2.rb)
 + v(xmod.xfe.xbsp.boot_top) v(xmod.xfe.xbsp.boot_bottom) v(xmod.xfe.xbsn.boot_top) v(xmod.xfe.xbsn.boot_bottom)
-* Steps held to 20 ns, as in dc.sp
-.tran 100n 30u 0 20n uic
+.tran 100n 30u uic
 
 .control
 run

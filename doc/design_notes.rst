@@ -134,6 +134,40 @@ Design notes
    code of 0.4998 for +0.5 FS. The clkgen bench checks that n1 falls within
    5 ns of p2 and at least 5 ns before p1 rises.
 
+1.14 Sampled noise read at the output
+   The first .noise estimate of FIA1 referred the output node's noise to the
+   input through a1 and gave 32.2 uV at ff_1v26_85c. The output also carries
+   the virtual-ground noise, which the phase-1 reset removes, so that
+   referral overstates the sampled noise by about (Cs1 + Ci1 + Cp)/(Cs1 + Cp),
+   roughly 4. Fix: noise1 refers the noise of the voltage across Ci1, frozen
+   once a period and folded into the band, through the 1 kHz gain from the
+   plates to Ci1 (0.247), which gives 7.84 uV at ff (noise1, schematic). The
+   output-referred figure is still printed (noise_output_uv).
+
+1.15 Shot noise on the floating amplifier input in .noise
+   Gate tunnelling and junction shot noise integrate without limit on gp and
+   gn, which the circuit resets every period, and gave 17.7 uV of state noise
+   from 10 Hz to 1 kHz at tt. Fix: noise1 integrates from 10 kHz; from 1,
+   10 and 125 kHz the state noise is 18.6, 18.4 and 18.1 uV, so the choice
+   hardly moves the figure. The upper limit is 1 GHz, since the phase-2
+   switches open with 1 ns edges; the kit's induced gate noise keeps rising
+   above it (21.7 uV to 1 GHz, 22.7 uV to 10 GHz at ff).
+
+1.16 FIA1 flicker noise in band
+   int1 cancels neither its offset nor its 1/f noise. From the device
+   contributions of .noise, input-referred from 10 Hz to 1 kHz, flicker is
+   12.0 uV at ff and 7.2 uV at tt (5.2 uV at ff from 100 Hz). With 12 uV
+   added the noise budget comes to about 22.6 uV, near 79.4 dB against
+   the 78 dB of model_sndr. No row holds it yet, and the model must carry
+   an in-band flicker term (signoff/pending, int1_flicker).
+
+1.17 Settling of the offset bench
+   The first pair of periods after power-down moved int1 by -16 uV and the
+   pair holding the AVDD move by 5.6 uV, against 0.3 to 0.5 uV for the
+   pairs after them. Fix: offset1 leaves both out. On sample 3 at tt a
+   reltol of 1e-5 gave 1.07184 mV and 0.065 mV/V against 1.07218 mV and
+   0.070 mV/V at the bench's 1e-4.
+
 2. DAC switches
 ---------------
 
@@ -183,18 +217,21 @@ Design notes
    2 ohm on AVDD and 20 ohm on the references and vcm, the +0.5 FS dc run
    stopped at 0.76 us in the AVDD ramp.
 
+   The stops that remain are listed in signoff/pending with their times.
+
    The benches that stopped all ran with ngspice's default largest step,
    the smaller of the print step and a fiftieth of the run, which is 100 ns
-   in dc, gain1, gain2, power and startup (20 ns in the step benches). The failing ss gain1
-   run had taken only 23 time points by 0.81 us, about 35 ns each through
-   the AVDD ramp, where the power-down synchroniser and the delay stages
-   come out of their undefined states. Fix: every whole-modulator and
-   integrator bench holds the step to 20 ns (.tran's fourth argument). The
-   two stops that were left both ran through with it (schematic): gain1 at
-   ss_1v14_m20c gave 67.5 dB and 3.5 mV, and the +0.5 FS dc sample 2 at tt
-   gave 0.048 % FS in 1355 s of CPU, about what it cost before. The dc
-   bench then takes AVDD through 2 ohm and the references and vcm through
-   20 ohm, as the power bench does.
+   in dc, gain1, gain2, power and startup (20 ns in the step benches). The
+   failing ss gain1 run had taken only 23 time points by 0.81 us, about
+   35 ns each through the AVDD ramp, where the power-down synchroniser and
+   the delay stages come out of their undefined states. Holding the step to
+   20 ns (.tran's fourth argument) on copies of the sign-off decks took both
+   remaining stops through: gain1 at ss_1v14_m20c gave 67.5 dB and 3.5 mV
+   (390 s of CPU), and the +0.5 FS dc sample 2 at tt gave 0.048 % FS
+   (1355 s, about what it cost before). With the step held, the +0.5 FS dc
+   run with 2 ohm on AVDD and 20 ohm on the references and vcm was started
+   as well. The change moves the steps of every run, so it is not in the
+   benches yet; it goes in together with a whole sign-off run.
 
 3.3 Operating points of the loop-gain benches
    In stab1 and stab2 the static copies reach their operating point only by
@@ -274,7 +311,10 @@ Design notes
         - 2 min
 
    The comp bench took 47, 62 and 57 s of CPU at tt, ss and ff in scratch
-   runs of the same netlist.
+   runs of the same netlist. The benches added after that run took, in
+   signoff sim runs of the same netlist: overload 8.5, 9.4 and 8.1 minutes
+   at tt, ss and ff (a whole-modulator run, against 3); offset1 91, 96 and
+   90 s a run; comp_offset 17.6, 17.2 and 16.8 s a sample; noise1 13 s.
 
    Where the time goes, from scratch runs of benches/dc.sp at tt_1v20_27c
    (schematic, +0.5 FS): at reltol 1e-3 a period takes about 750 accepted
@@ -366,6 +406,40 @@ Design notes
    (3.2), so the pin capacitance makes the bench realistic but is not the
    cure of those stops.
 
+3.10 Crossing corners
+   Each block's shortest bench ran once at four corners that cross the
+   ranges (sweeps/crossings.toml, make crossings, schematic, on the circuit
+   of the tree). ss_1v26_m20c is slow and cold on the high supply,
+   ff_1v14_85c fast and hot on the low supply, and ss_1v14_m20c_bcs and
+   ff_1v26_85c_wcs put the passives against the transistors. The table
+   gives the figures of the sign-off rows that these benches print.
+   gain1 and gain2 held their step to 20 ns in these runs, the change of
+   3.2 that the benches do not carry yet.
+
+   ============================ ============ =========== ================ ===============
+   figure                       ss_1v26_m20c ff_1v14_85c ss_1v14_m20c_bcs ff_1v26_85c_wcs
+   ============================ ============ =========== ================ ===============
+   clkgen order errors, gap     0, 8.72 ns   0, 6.64 ns  0, 9.46 ns       0, 6.85 ns
+   bootsw on-resistance         109 ohm      142 ohm     148 ohm          116 ohm
+   int1 phase margin (stab1)    92.3 deg     92.5 deg    92.1 deg         92.0 deg
+   int2 phase margin (stab2)    92.1 deg     108.0 deg   91.7 deg         116.7 deg
+   startup                      9.02 us      9.01 us     9.02 us          9.01 us
+   int1 gain, common mode       70.0 dB,     57.9 dB,    67.9 dB,         59.7 dB,
+                                3.2 mV       1.7 mV      3.9 mV           2.8 mV
+   int2 gain, common mode       61.6 dB,     55.7 dB,    57.6 dB,         57.2 dB,
+                                24.7 mV      29.3 mV     27.1 mV          26.4 mV
+   comparator errors, delay     0, 3.69 ns   0, 2.87 ns  0, 3.97 ns       0, 2.95 ns
+   comparator near-zero delay   4.86 ns      4.04 ns     5.63 ns          3.86 ns
+   ============================ ============ =========== ================ ===============
+
+   Every row holds at the crossings. The narrowest margins are the gains at
+   fast and hot on the low supply, int2 at 55.7 dB and int1 at 57.9 dB,
+   where the inverters' output resistance is lowest and the headroom for
+   the swing least. The headroom cases of the review at ss, -20 C and
+   1.14 V (vcm transmission gates with 0.54 V of drive, the amplifiers'
+   trip point, Cres2 droop) are the ss sign-off corner itself; gain1 and
+   gain2 there are in section 3.2 and signoff/pending.
+
 4. Comparator
 -------------
 
@@ -393,6 +467,26 @@ Design notes
    Fix: the near-zero case (10 uV above the measured offset) runs the
    comparator alone and times the decision to its ready output; the enable
    that ready sets is shown in the clkgen bench.
+
+4.4 Offset of the latch devices
+   comp_offset over 20 fixed-seed samples gave a sigma of 5.26, 5.12 and
+   5.32 mV at tt, ss and ff (schematic) against 5 mV. With mismatch on the
+   input pair alone it is 2.67 mV (12 samples, tt); the 1 um by 0.25 um
+   latch devices (7.8 mV NMOS and 4.4 mV PMOS threshold sigma) add about
+   4.5 mV, and the isolation inverters about 0.4 mV. A copy with 2 um by
+   0.5 um latch devices gave 3.74 mV (20 samples, tt), and one that also
+   doubles the input pair to 8 um by 1 um (ng 4) 3.00 mV at tt and 3.18 mV
+   at ff. That copy decides in 3.0 ns (3.8 ns near zero) at 0.092 uW with
+   no errors, against 3.2 ns, 4.2 ns and 0.074 uW now. It changes every
+   whole-modulator and front-end run, so it goes in with the next whole
+   sign-off run; until then the row stands in signoff/pending.
+
+4.5 Comparator bench per sample
+   comp.sp takes 44 s of CPU at tt, 26 s of it for the decision time,
+   error and power cases that a mismatch sample does not need, and prints
+   the offset as a magnitude. Fix: comp_offset.sp runs only the two offset
+   searches (1 mV, then 0.05 mV steps) in 17 s and prints the signed
+   offset for the sigma.
 
 5. Clock generator
 ------------------
@@ -498,3 +592,35 @@ Design notes
    slower boost PMOS (0.5 um), so the input-side NMOS clamps the bottom plate;
    the worst forward bias is now 0.22 V for under 0.1 ns.
 
+7. Overload
+-----------
+
+7.1 Recovery rests on int2 clipping at twice full scale
+   The overload bench (schematic) recovers after 12, 26 and 17 periods at
+   tt, ss and ff, not the 3 periods that the plan expected. int1 never clips
+   during the +1.3 FS burst; its state rises 45 mV a period to 0.72 V
+   differential. int2 clips softly near 1.24 V at tt and 1.38 V at ss (2.1
+   and 2.3 FS), while at 0 FS the states stay within 0.25 V and 0.13 V.
+   After the burst the clipped v2 holds the decision at +1 for nine more
+   periods (ten at ss), v1 overshoots to -0.63 V (-0.78 V at ss), and at ss
+   the loop takes a second swing before it settles. A loop of the
+   difference equations with v2 clipped at 2.3 FS follows the ss run
+   period by period and also needs 26 periods; clipped at 1 FS in both
+   states it needs 8, and unclipped 57. A clamp of each integrator's
+   output near 1 FS, or a reset of both integrators after a longer run of
+   equal decisions than any normal input gives, would shorten it; neither
+   is built. The row holds the measured behaviour at 32 periods, the most
+   the 40-period window can show with 8 settled periods after it.
+
+7.2 int2 read outside its amplifying phase
+   The first overload bench read both integrators 50 ns before phase 2
+   ends. FIA2 is then in reset, its gates are pulled to vcm and its output
+   follows them through Ci2; at ff its common mode read +54 mV from vcm,
+   also in a 0 FS run without a burst, against -13.6 mV at the end of
+   phase 1. Fix: each integrator is read at the end of the phase in which
+   it amplifies, int1 in phase 2 and int2 in phase 1.
+
+7.3 Bench window at the slow corner
+   With 32 periods after the burst the ss run recovered at 26 and left 7
+   settled periods, so it printed no figure. Fix: 40 periods after the
+   burst, 56 in all (231.5 us).

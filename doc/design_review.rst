@@ -9,7 +9,7 @@ Design review
 -----------------------
 
 The plan was read by reviewers with no part in it, against the specification
-only. Cases C1 and C2 came from a later reading of the plan. Each finding below gives the failing case, its severity, what was done
+only. Cases C1 to C3 came from a later reading of the plan. Each finding below gives the failing case, its severity, what was done
 and the test or run that covers it. Benches are named as in
 ``signoff/wasp_tally.toml``; "pending" means the covering part is not built and
 stands in ``signoff/pending``.
@@ -32,13 +32,15 @@ stands in ``signoff/pending``.
      - A 40 uV noise budget cannot give 78 dB; a -6 dBFS tone allows 26.7 uV rms in all.
      - serious
      - Budget split into kT/C 8.9 uV, FIA1 at most 9 uV, quantisation about 15 uV.
-     - .noise of int1 at ff_1v26_85c and the model_sndr row (pending with the model).
+     - int1_noise (noise1, ff_1v26_85c: 7.84 uV, an estimate from .noise, design notes
+       1.14); model_sndr (pending with the model). Flicker in band is open (int1_flicker).
    * - 3
      - The first FIA offset is not cancelled; 5 mV sigma gives 0.8 % FS and fails dc_error_corners.
      - serious
      - Input inverters of 8 um x 6 um (48 um2 each), input-referred pair sigma near 0.5 mV by
        the kit's mismatch parameters; matched switches on both sides.
-     - dc_error_corners with 3 mismatch samples at every corner.
+     - dc_error_corners with 3 mismatch samples; int1_offset_sigma (offset1, 3 samples at
+       every corner: 0.61 to 0.62 mV).
    * - 4
      - Reservoirs written per side; a FIA shares one reservoir between its two inverters.
      - minor
@@ -96,7 +98,8 @@ stands in ``signoff/pending``.
      - After a 1.3x full-scale burst the loop recovers only if the integrators clip.
      - minor
      - Amplifier clipping is relied on and must be benched.
-     - Overload-recovery run (pending).
+     - overload_recovery and overload_common_mode at every corner: 12, 26 and 17 periods,
+       not the 3 of the plan, because int2 clips only near 2.3 FS (design notes 7.1).
    * - C1
      - 400 Hz ripple enters when Cres1 recharges to AVDD, so each amplification starts from
        another reservoir voltage and the uncancelled FIA1 offset moves with it; a 5 mV/V
@@ -105,14 +108,23 @@ stands in ``signoff/pending``.
      - step1 compares the output also one period after the step, once the reservoir has
        recharged at the new level. The clocked FIA1 offset at two AVDD levels with mismatch
        becomes the model's ripple input when the model is built.
-     - step1 (second period compared); fia1_ripple_offset and model_ripple_spur (pending).
+     - step1 (second period compared); int1_offset_supply_slope (offset1, 3 samples at
+       every corner: 0.442 mV/V worst, ss); model_ripple_spur (pending with the model).
    * - C2
      - The supply-step rows run on a perfectly matched circuit, where common-mode coupling
        cancels exactly.
      - serious
-     - Project rows are to hold the same 1 mV with three fixed-seed mismatch samples at
-       every corner and both AVDD edges, once step1 and step2 run at every corner.
-     - step_mismatch_rows (pending).
+     - Project rows hold the same 1 mV with three fixed-seed mismatch samples at
+       every corner and both AVDD edges.
+     - int1_supply_step_mismatch and int2_supply_step_mismatch.
+   * - C3
+     - Headroom at ss, -20 C and 1.14 V (vcm transmission gates with 0.54 V of drive, the
+       amplifiers' trip point, Cres2 droop) cannot be stated without simulation.
+     - minor
+     - Runs at the ss corner and at four crossing corners.
+     - gain1, gain2, startup and stab at ss_1v14_m20c; each block's shortest bench at
+       ss_1v26_m20c, ff_1v14_85c, ss_1v14_m20c_bcs and ff_1v26_85c_wcs, all rows met
+       (design notes 3.10). gain1 at ss stops in the AVDD ramp (pending).
 
 2. Findings on the first landing
 --------------------------------

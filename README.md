@@ -56,7 +56,15 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 | strobe after the sum join, DAC enable after the strobe | 15.1 ns and 3.7 ns (10.9 and 2.9 ns at ff, 22.4 and 5.5 ns at ss) | settled sum, ready before the backstop | clkgen, all three corners, schematic |
 | clock generator power | 1.72 uW (2.19 at ff) | at most 4 uW | clkgen, all three corners, schematic |
 | bootstrapped switch on-resistance | 120 ohm (144 worst, ss) | under 300 ohm | bootsw, all three corners, schematic |
-| comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | offset sigma under 5 mV (not yet run over mismatch), at most 0.5 uW | comp, tt, scratch run, schematic |
+| int1 output change, 100 mV AVDD step, three mismatch samples | 0.0199 mV worst of both edges at all three corners | at most 1 mV (project row) | step1, fixed-seed mismatch, schematic |
+| int2 output change, 100 mV AVDD step, three mismatch samples | 0.501 mV worst (ss, rising edge, sample 1); 0.052 at tt, 0.124 at ff | at most 1 mV (project row) | step2, fixed-seed mismatch, schematic |
+| int1 clocked input-referred offset, sigma of three samples | 0.61 mV (0.62 at ss and ff) | at most 1.2 mV (project row) | offset1, fixed-seed mismatch, schematic |
+| int1 offset change with AVDD, worst of three samples | 0.100 mV/V (0.442 at ss, 0.049 at ff) | at most 3 mV/V (project row) | offset1, fixed-seed mismatch, schematic |
+| int1 sampled thermal noise, in band, input-referred | 7.84 uV, an estimate from .noise | at most 9 uV (project row) | noise1, ff, schematic |
+| comparator offset sigma, 20 samples | 5.26 mV (5.12 at ss, 5.32 at ff), not met | under 5 mV (project row) | comp_offset, fixed-seed mismatch, schematic |
+| comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | at most 0.5 uW | comp, tt, scratch run, schematic |
+| periods to recover from a 16-period burst at +1.3 FS | 12 (26 at ss, 17 at ff) | at most 32 (project row) | overload, all three corners, schematic |
+| integrator common mode after that recovery | 13.6 mV (13.7 worst, ff) | at most 50 mV (project row) | overload, all three corners, schematic |
 
 ## Use
 
@@ -85,5 +93,6 @@ The table lists where each part lives.
 | `benches/` | plain ngspice benches; `patterns.py` writes the input sequences in `benches/gen/` |
 | `meas/` | measurement scripts (sinc2 code) and their tests |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | the crossing corners, run outside CI by `make crossings` (design notes 3.10) |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `doc/` | design review table and design notes |
