@@ -15,29 +15,17 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.sinc import error_pct_fs, sinc2_code  # noqa: E402
-from meas.waves import (MeasurementError, falling_edges, read_wrdata,  # noqa: E402
-                        sample_logic)
+from meas.waves import (MeasurementError, environment_float, falling_edges,  # noqa: E402
+                        read_wrdata, require_columns, sample_logic)
 
 WINDOW = 128
 SETTLE_PERIODS = 8
 SAMPLE_AHEAD = 50e-9
 
 
-def environment_float(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasurementError(f"{name} is not set")
-    try:
-        return float(value)
-    except ValueError as error:
-        raise MeasurementError(f"{name} = {value!r} is not a number") from error
-
-
 def bits_of_run(path, vdd):
     waves = read_wrdata(path)
-    for name in ("dbit", "phase2"):
-        if name not in waves:
-            raise MeasurementError(f"{path} has no {name} column")
+    require_columns(waves, ("dbit", "phase2"), path)
     ends = falling_edges(waves["time"], waves["phase2"], vdd)
     if len(ends) < WINDOW + SETTLE_PERIODS:
         raise MeasurementError(

@@ -18,7 +18,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas.waves import MeasurementError, falling_edges, read_wrdata  # noqa: E402
+from meas.waves import (MeasurementError, environment_float, falling_edges,  # noqa: E402
+                        read_wrdata, require_columns)
 
 BURST_PERIODS = 16
 AFTER_PERIODS = 40
@@ -35,22 +36,10 @@ SETTLED_PERIODS = 8
 COLUMNS = ("phase1", "phase2", "v1", "v2", "cm1", "cm2")
 
 
-def environment_float(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasurementError(f"{name} is not set")
-    try:
-        return float(value)
-    except ValueError as error:
-        raise MeasurementError(f"{name} = {value!r} is not a number") from error
-
-
 def period_samples(path, vdd):
     """States at the end of the last burst period and of each period after it."""
     waves = read_wrdata(path)
-    for name in COLUMNS:
-        if name not in waves:
-            raise MeasurementError(f"{path} has no {name} column")
+    require_columns(waves, COLUMNS, path)
     time = waves["time"]
     ends = falling_edges(time, waves["phase2"], vdd)
     needed = BURST_PERIODS + AFTER_PERIODS

@@ -1,11 +1,24 @@
 # ------------------------------------------------------------------
 # waves.py  reading ngspice wrdata files and sampling logic levels
 # ------------------------------------------------------------------
+import os
+
 import numpy as np
 
 
 class MeasurementError(Exception):
     pass
+
+
+def environment_float(name):
+    """A number that signoff passes in the environment, such as SIGNOFF_VDD."""
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError as error:
+        raise MeasurementError(f"{name} = {value!r} is not a number") from error
 
 
 def read_wrdata(path):
@@ -27,6 +40,12 @@ def read_wrdata(path):
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasurementError(f"{path}: time is not monotonic")
     return {name: table[:, index] for index, name in enumerate(header)}
+
+
+def require_columns(waves, names, path):
+    for name in names:
+        if name not in waves:
+            raise MeasurementError(f"{path} has no {name} column")
 
 
 def sample_logic(time, voltage, instants, vdd, margin=0.2):
