@@ -168,6 +168,15 @@ Design notes
    reltol of 1e-5 gave 1.07184 mV and 0.065 mV/V against 1.07218 mV and
    0.070 mV/V at the bench's 1e-4.
 
+1.18 Noise row read as the whole sampled noise
+   The results row named noise1's figure the thermal noise that int1
+   samples. noise1 drives the sampling plates from ideal sources, so its
+   figure holds FIA1's noise on Ci1 alone, and the sampling capacitors'
+   kT/C, which the noise budget carries as a term of its own (design
+   review, row 2), is not in it. Fix: the row is named FIA1 amplifier
+   noise on Ci1 without the sampling capacitors' kT/C, with its figure
+   unchanged.
+
 2. DAC switches
 ---------------
 
@@ -577,6 +586,17 @@ Design notes
    tt needs 3,798 accepted points and 32.8 s of CPU against 4,129 points and
    43.6 s with the stacks (scratch runs of benches/dc.sp, schematic). The
    simulator stops of 3.2 did not go away with it.
+
+5.13 Divider slave against its keeper in power-down
+   In power-down pdsb holds the slave's NAND output qb high, so the slave
+   keeper pulls sn low, while the slave transmission gate drives sn from
+   the master output m, which is high, for as long as clk is high. The two
+   fight in the high half of every clock cycle, so a clock left running
+   through power-down draws supply current that a held clock does not. The
+   benches run the clock through power-down but read no current there.
+   Fix: none in the circuit. clk must be held low while pd is high, as the
+   README states, because the slave gate is then off and the keeper holds
+   sn alone.
 
 6. Bootstrapped switch
 ----------------------

@@ -223,3 +223,25 @@ its fix and the run that covers it.
      - minor
      - gain1, gain2, step1, step2 and the clkgen bench carry wt_comp.
      - Those benches.
+
+3. Findings on the documents
+----------------------------
+
+A reading of the README against the circuit and the noise bench found the
+case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - A running clk in power-down makes the divider slave fight its keeper, and the noise
+       row read as all of int1's sampled noise.
+     - minor
+     - README holds clk low while pd is high, and the row excludes kT/C.
+     - Design notes 5.13 and 1.18, no run.

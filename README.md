@@ -5,8 +5,9 @@ on IHP SG13G2. It is a second-order, single-bit, discrete-time delta-sigma modul
 digitises receive-power, laser-bias and temperature sense voltages over a 1 kHz band. The
 input is differential, 1.2 V peak-to-peak full scale around 0.6 V, on a 1.14 to 1.26 V supply
 from -20 to 85 C. A 500 kHz clock is divided by two, so the modulator samples at 250 kHz
-(OSR 125) and delivers a 250 kS/s bitstream. A sinc3 decimator to 16-bit words at 5 kS/s is
-planned and not built yet.
+(OSR 125) and delivers a 250 kS/s bitstream. Hold clk low while pd is high, since with the
+clock running the divider's slave latch draws current against its keeper in power-down. A
+sinc3 decimator to 16-bit words at 5 kS/s is planned and not built yet.
 
 Both integrators are floating inverter amplifiers (FIA) with correlated level shifting (CLS).
 Each amplifies from a reservoir capacitor that is disconnected from AVDD while it amplifies,
@@ -60,7 +61,7 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 | int2 output change, 100 mV AVDD step, three mismatch samples | 0.501 mV worst (ss, rising edge, sample 1); 0.052 at tt, 0.124 at ff | at most 1 mV (project row) | step2, fixed-seed mismatch, schematic |
 | int1 clocked input-referred offset, sigma of three samples | 0.61 mV (0.62 at ss and ff) | at most 1.2 mV (project row) | offset1, fixed-seed mismatch, schematic |
 | int1 offset change with AVDD, worst of three samples | 0.100 mV/V (0.442 at ss, 0.049 at ff) | at most 3 mV/V (project row) | offset1, fixed-seed mismatch, schematic |
-| int1 sampled thermal noise, in band, input-referred | 7.84 uV, an estimate from .noise | at most 9 uV (project row) | noise1, ff, schematic |
+| FIA1 amplifier noise on Ci1, in band, input-referred, without the sampling capacitors' kT/C | 7.84 uV, an estimate from .noise | at most 9 uV (project row) | noise1, ff, schematic |
 | comparator offset sigma, 20 samples | 5.26 mV (5.12 at ss, 5.32 at ff), not met | under 5 mV (project row) | comp_offset, fixed-seed mismatch, schematic |
 | comparator offset without mismatch, decision time 10 uV past the offset, power | 0.02 mV, 4.2 ns, 0.07 uW | at most 0.5 uW | comp, tt, scratch run, schematic |
 | periods to recover from a 16-period burst at +1.3 FS | 12 (26 at ss, 17 at ff) | at most 32 (project row) | overload, all three corners, schematic |
