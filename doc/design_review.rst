@@ -240,8 +240,8 @@ case below.
      - Fix or reason for none
      - Covered by
    * - D1
-     - A running clk in power-down makes the divider slave fight its keeper, and the noise
-       row read as all of int1's sampled noise.
+     - Running the clock in power-down makes the divider slave fight its keeper; the noise
+       row hid that kT/C is left out.
      - minor
-     - README holds clk low while pd is high, and the row excludes kT/C.
-     - Design notes 5.13 and 1.18, no run.
+     - README: clk low in power-down; row renamed.
+     - Design notes 5.13, 1.18; no run.
