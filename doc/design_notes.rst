@@ -250,67 +250,95 @@ Design notes
    plain DC solution.
 
 3.4 CPU time
-   The table below gives the elapsed time of each run in one whole sign-off
-   run of signoff/wasp_tally.toml (schematic, signoff run in the project
-   tree, eight cores, one ngspice thread a run, up to ten runs at once, so a
-   run's CPU time is at most its elapsed time). The run took 47 minutes, of
-   which the spec check took 2779 s; signoff/wt_int1.toml took about 8
-   minutes more. .ci/run on a clean clone of the same sources then took
-   3115 s, exit 0, SIGNOFF OPEN for both configurations, with the same
-   figures; its dc runs took 21.2 to 25.0 minutes each. The dc_error_corners
-   samples run at tt only. The benches with latches run at reltol 1e-4 (3.5).
+   The table below gives the elapsed time of each run in one .ci/run on a
+   clean clone (schematic, eight cores, signoff hands one core to each
+   ngspice run, so a run's CPU time is at most its elapsed time). It is the
+   run of the sources with the locked dc_error_corners at all three corners,
+   two fixed-seed mismatch samples a corner. The whole .ci/run took 6088 s
+   (101.5 minutes), exit 0, SIGNOFF OPEN for both configurations; the spec
+   check of signoff/wasp_tally.toml took 5673 s and signoff/wt_int1.toml
+   375 s. The runs sum to about 746 minutes in signoff/wasp_tally.toml and
+   12 in signoff/wt_int1.toml, of which the 21 dc runs take 462.
+
+   The landed sign-off before it summed to about 650 minutes, and the nine
+   added dc runs at ss and ff to about 207 more. The project's rows
+   int1_supply_step_mismatch and int2_supply_step_mismatch therefore run two
+   fixed-seed samples a corner instead of three, twelve runs and about 62
+   minutes fewer. One sample a corner is not possible, because signoff
+   refuses a mismatch row whose samples cannot differ. The lock's rows are
+   run as locked. The dc time-out is 40 minutes, since the ss runs took up
+   to 28 under full load.
+
+   The benches with latches run at reltol 1e-4 (3.5). Runs that stop with
+   "timestep too small" (3.2) take only the time to their stop, which the
+   table gives in brackets.
 
    .. list-table::
       :header-rows: 1
 
-      * - bench
+      * - bench (runs)
         - tt_1v20_27c
         - ss_1v14_m20c
         - ff_1v26_85c
         - limit
-      * - dc (each of 12 runs)
-        - 21.3 to 24.6 min (3.9 min where a run stops at 93 us)
-        - not run
-        - not run
+      * - dc (9 at tt, 6 at ss, 6 at ff)
+        - 23.6 to 24.3 min (4.3 where a run stops at 93 us)
+        - 22.7 to 27.9 min (0.1 where a run stops at 0.65 us)
+        - 21.5 to 25.7 min (17.2 where a run stops at 427 us)
         - 3 min
       * - power
-        - 4.8 min
+        - 4.3 min
         - not run
         - not run
         - 3 min
       * - startup
+        - 1.0 min
         - 1.1 min
-        - 1.2 min
-        - 1.1 min
+        - 1.0 min
         - 3 min
-      * - gain1
-        - 7.4 min
-        - under 0.1 min (stops at 0.81 us)
-        - 7.1 min
+      * - overload
+        - 9.5 min
+        - 10.2 min
+        - 9.2 min
+        - 3 min
+      * - gain1 (also in signoff/wt_int1.toml)
+        - 6.7 min (6.3 in wt_int1)
+        - 0.1 min (stops at 0.81 us)
+        - 6.4 min (5.9 in wt_int1)
         - 2 min
       * - gain2
-        - 7.2 min
-        - 6.9 min
-        - 6.2 min
+        - 6.5 min
+        - 6.5 min
+        - 5.8 min
         - 2 min
-      * - step1 (each edge)
-        - 4.4 to 4.6 min
-        - 4.6 min
-        - 4.2 to 4.3 min
+      * - step1 (2 edges, 2 samples and nominal)
+        - 4.2 to 4.7 min
+        - 4.5 to 5.0 min
+        - 4.1 to 4.6 min
         - 2 min
-      * - step2 (each edge)
-        - 5.6 to 5.9 min
-        - 6.2 min
-        - 5.7 to 5.8 min
+      * - step2 (2 edges, 2 samples and nominal)
+        - 5.5 to 5.6 min
+        - 5.7 to 5.9 min
+        - 5.0 to 5.6 min
         - 2 min
-      * - stab1, stab2
-        - 0.3 min
+      * - offset1 (3 samples)
+        - 1.6 min
+        - 1.6 min
+        - 1.5 min
+        - 2 min
+      * - comp_offset (20 samples)
+        - 18 s a sample
+        - 18 s a sample
+        - 17 s a sample
+        - 2 min
+      * - stab1, stab2, noise1
+        - 0.2 to 0.3 min
         - 0.2 to 0.3 min
         - 0.2 to 0.3 min
         - 2 min
       * - clkgen
         - 0.5 min
-        - 0.6 min
+        - 0.5 min
         - 0.5 min
         - 2 min
       * - bootsw
@@ -319,11 +347,10 @@ Design notes
         - under 0.1 min
         - 2 min
 
-   The comp bench took 47, 62 and 57 s of CPU at tt, ss and ff in scratch
-   runs of the same netlist. The benches added after that run took, in
-   signoff sim runs of the same netlist: overload 8.5, 9.4 and 8.1 minutes
-   at tt, ss and ff (a whole-modulator run, against 3); offset1 91, 96 and
-   90 s a run; comp_offset 17.6, 17.2 and 16.8 s a sample; noise1 13 s.
+   signoff starts the runs in the order of the rows, so the 21 dc runs come
+   first and fill the eight cores for about 72 minutes; the other benches
+   fill the cores that the dc runs free. The comp bench (47, 62 and 57 s of
+   CPU at tt, ss and ff in scratch runs) is not run, as no row uses it.
 
    Where the time goes, from scratch runs of benches/dc.sp at tt_1v20_27c
    (schematic, +0.5 FS): at reltol 1e-3 a period takes about 750 accepted
@@ -448,6 +475,18 @@ Design notes
    1.14 V (vcm transmission gates with 0.54 V of drive, the amplifiers'
    trip point, Cres2 droop) are the ss sign-off corner itself; gain1 and
    gain2 there are in section 3.2 and signoff/pending.
+
+3.11 Sign-off past CI's time with the locked corners
+   The locked dc_error_corners first named all three corners with three
+   fixed-seed samples each, 27 whole-modulator runs of 21 to 28 minutes,
+   and a .ci/run with that copy of the limits was stopped by CI's 120
+   minutes. Without the copy the lock check failed, and signoff does not
+   let a lock check stand open in signoff/pending, so no change could land.
+   Fix: the lock now asks for two samples a corner (18 runs); the project's
+   supply-step mismatch rows run two samples a corner instead of three, and
+   the dc time-out is 40 minutes. The .ci/run on a clean clone then took
+   101.5 minutes (3.4). These first dc runs at ss and ff stopped three
+   times with "timestep too small" (signoff/pending).
 
 4. Comparator
 -------------

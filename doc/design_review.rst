@@ -39,8 +39,8 @@ stands in ``signoff/pending``.
      - serious
      - Input inverters of 8 um x 6 um (48 um2 each), input-referred pair sigma near 0.5 mV by
        the kit's mismatch parameters; matched switches on both sides.
-     - dc_error_corners with 3 mismatch samples; int1_offset_sigma (offset1, 3 samples at
-       every corner: 0.61 to 0.62 mV).
+     - dc_error_corners with 2 mismatch samples at every corner; int1_offset_sigma
+       (offset1, 3 samples at every corner: 0.61 to 0.62 mV).
    * - 4
      - Reservoirs written per side; a FIA shares one reservoir between its two inverters.
      - minor
@@ -114,7 +114,7 @@ stands in ``signoff/pending``.
      - The supply-step rows run on a perfectly matched circuit, where common-mode coupling
        cancels exactly.
      - serious
-     - Project rows hold the same 1 mV with three fixed-seed mismatch samples at
+     - Project rows hold the same 1 mV with two fixed-seed mismatch samples at
        every corner and both AVDD edges.
      - int1_supply_step_mismatch and int2_supply_step_mismatch.
    * - C3
@@ -166,7 +166,7 @@ its fix and the run that covers it.
        on two cores.
      - serious
      - A clock generator of current-starved delay stages, tolerances checked against a
-       tight run, only the needed nodes saved. The caps are not met (21 to 25 minutes a
+       tight run, only the needed nodes saved. The caps are not met (21 to 28 minutes a
        whole-modulator run at the reltol of 1e-4 that the latches need), and the faster
        settings tried gave wrong results (design_notes.rst 3.4, 3.5).
      - CPU time of every bench at every corner in design_notes.rst 3.4; run_time_caps in

@@ -41,7 +41,7 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 | figure | value | specification | bench, corner, view |
 |---|---|---|---|
 | DC code error at -0.5, 0, +0.5 FS | 0.000 % FS at all three (codes -0.5, 0, +0.5) | at most 0.5 % FS | dc, tt, schematic |
-| DC code error, three mismatch samples | 0.00 to 0.19 % FS in eight runs; the +0.5 FS sample 2 stops at 93 us | at most 1 % FS | dc, tt with fixed-seed mismatch, schematic |
+| DC code error, two mismatch samples at each corner | 0.000 to 0.048 % FS in 14 of 18 runs (5 of 6 at tt, 4 of 6 at ss, 5 of 6 at ff); four runs stop with "timestep too small": at tt the +0.5 FS sample 2 at 93 us, at ss the 0 FS sample 1 at 0.65 us and the -0.5 FS sample 2 at 465 us, at ff the 0 FS sample 2 at 427 us | at most 1 % FS | dc, all three corners with fixed-seed mismatch, schematic |
 | analog power | 7.17 uW (7.08 uW from AVDD), with 2 ohm on AVDD and 20 ohm on the references and vcm | at most 20 uW | power, tt, schematic |
 | int1 lowest gain over 0.6 Vpp | 67.8 dB (58.2 at ff; the ss run stops in the AVDD ramp at 0.81 us) | at least 55 dB | gain1, all three corners, schematic |
 | int2 lowest gain over 0.6 Vpp | 59.9 dB (56.4 worst, ss) | at least 55 dB | gain2, all three corners, schematic |
@@ -57,8 +57,8 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 | strobe after the sum join, DAC enable after the strobe | 15.1 ns and 3.7 ns (10.9 and 2.9 ns at ff, 22.4 and 5.5 ns at ss) | settled sum, ready before the backstop | clkgen, all three corners, schematic |
 | clock generator power | 1.72 uW (2.19 at ff) | at most 4 uW | clkgen, all three corners, schematic |
 | bootstrapped switch on-resistance | 120 ohm (144 worst, ss) | under 300 ohm | bootsw, all three corners, schematic |
-| int1 output change, 100 mV AVDD step, three mismatch samples | 0.0199 mV worst of both edges at all three corners | at most 1 mV (project row) | step1, fixed-seed mismatch, schematic |
-| int2 output change, 100 mV AVDD step, three mismatch samples | 0.501 mV worst (ss, rising edge, sample 1); 0.052 at tt, 0.124 at ff | at most 1 mV (project row) | step2, fixed-seed mismatch, schematic |
+| int1 output change, 100 mV AVDD step, two mismatch samples | 0.0199 mV worst of both edges at all three corners (ss, falling edge, sample 2) | at most 1 mV (project row) | step1, fixed-seed mismatch, schematic |
+| int2 output change, 100 mV AVDD step, two mismatch samples | 0.501 mV worst (ss, rising edge, sample 1); 0.050 at tt, 0.124 at ff | at most 1 mV (project row) | step2, fixed-seed mismatch, schematic |
 | int1 clocked input-referred offset, sigma of three samples | 0.61 mV (0.62 at ss and ff) | at most 1.2 mV (project row) | offset1, fixed-seed mismatch, schematic |
 | int1 offset change with AVDD, worst of three samples | 0.100 mV/V (0.442 at ss, 0.049 at ff) | at most 3 mV/V (project row) | offset1, fixed-seed mismatch, schematic |
 | FIA1 amplifier noise on Ci1, in band, input-referred, without the sampling capacitors' kT/C | 7.84 uV, an estimate from .noise | at most 9 uV (project row) | noise1, ff, schematic |
