@@ -259,6 +259,13 @@ Design notes
    check of signoff/wasp_tally.toml took 5673 s and signoff/wt_int1.toml
    375 s. The runs sum to about 746 minutes in signoff/wasp_tally.toml and
    12 in signoff/wt_int1.toml, of which the 21 dc runs take 462.
+   A second .ci/run on a clean clone, of the same sources with these
+   figures and this table in the documents, took 5550 s (92.5 minutes),
+   exit 0, SIGNOFF OPEN for both configurations, with the same figures and
+   the same four stopped dc runs; its runs summed to about 682 minutes, its
+   completed dc runs took 20.4 to 23.4 minutes, and its spec checks 5174 s
+   and 346 s. The same runs thus vary by about a tenth from one .ci/run to
+   the next.
 
    The landed sign-off before it summed to about 650 minutes, and the nine
    added dc runs at ss and ff to about 207 more. The project's rows
@@ -484,9 +491,9 @@ Design notes
    let a lock check stand open in signoff/pending, so no change could land.
    Fix: the lock now asks for two samples a corner (18 runs); the project's
    supply-step mismatch rows run two samples a corner instead of three, and
-   the dc time-out is 40 minutes. The .ci/run on a clean clone then took
-   101.5 minutes (3.4). These first dc runs at ss and ff stopped three
-   times with "timestep too small" (signoff/pending).
+   the dc time-out is 40 minutes. Two runs of .ci/run on clean clones then
+   took 101.5 and 92.5 minutes (3.4). These first dc runs at ss and ff
+   stopped three times with "timestep too small" (signoff/pending).
 
 4. Comparator
 -------------
