@@ -273,8 +273,8 @@ Design notes
    fixed-seed samples a corner instead of three, twelve runs and about 62
    minutes fewer. One sample a corner is not possible, because signoff
    refuses a mismatch row whose samples cannot differ. The lock's rows are
-   run as locked. The dc time-out is 40 minutes, since the ss runs took up
-   to 28 under full load.
+   run as locked. The dc time-out is 55 minutes, about twice the longest
+   run (27.9 minutes at ss under full load).
 
    The benches with latches run at reltol 1e-4 (3.5). Runs that stop with
    "timestep too small" (3.2) take only the time to their stop, which the

@@ -69,8 +69,9 @@ Unless a row says otherwise, the figures come from one sign-off run (`signoff ru
 
 ## Use
 
-The main job runs the whole modulator at typical and prints its DC code error. Each of its
-three runs takes 21 to 25 minutes of CPU:
+The main job runs the whole modulator at typical and prints its DC code error. It makes nine
+runs, at -0.5, 0 and +0.5 FS without mismatch and with two fixed-seed mismatch samples, each of
+21 to 25 minutes of CPU:
 
     make dc
 
