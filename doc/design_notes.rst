@@ -489,10 +489,9 @@ Design notes
    and a .ci/run with that copy of the limits was stopped by CI's 120
    minutes. Without the copy the lock check failed, and signoff does not
    let a lock check stand open in signoff/pending, so no change could land.
-   Fix: the lock now asks for two samples a corner (18 runs); the project's
-   supply-step mismatch rows run two samples a corner instead of three, and
-   the dc time-out is 40 minutes. Two runs of .ci/run on clean clones then
-   took 101.5 and 92.5 minutes (3.4). These first dc runs at ss and ff
+   Fix: the lock now asks for two samples a corner (18 runs), and the
+   project's supply-step mismatch rows are thinned to match (3.4). Two runs
+   of .ci/run on clean clones then took 101.5 and 92.5 minutes (3.4). These first dc runs at ss and ff
    stopped three times with "timestep too small" (signoff/pending).
 
 4. Comparator
