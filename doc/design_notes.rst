@@ -287,72 +287,83 @@ Design notes
         - tt_1v20_27c
         - ss_1v14_m20c
         - ff_1v26_85c
-        - limit
+        - budget (architecture 4.1)
       * - dc (9 at tt, 6 at ss, 6 at ff)
         - 23.6 to 24.3 min (4.3 where a run stops at 93 us)
         - 22.7 to 27.9 min (0.1 where a run stops at 0.65 us)
         - 21.5 to 25.7 min (17.2 where a run stops at 427 us)
-        - 3 min
+        - 10 min
       * - power
         - 4.3 min
         - not run
         - not run
-        - 3 min
+        - none of its own
       * - startup
         - 1.0 min
         - 1.1 min
         - 1.0 min
-        - 3 min
+        - none of its own
       * - overload
         - 9.5 min
         - 10.2 min
         - 9.2 min
-        - 3 min
+        - none of its own
       * - gain1 (also in signoff/wt_int1.toml)
         - 6.7 min (6.3 in wt_int1)
         - 0.1 min (stops at 0.81 us)
         - 6.4 min (5.9 in wt_int1)
-        - 2 min
+        - none of its own
       * - gain2
         - 6.5 min
         - 6.5 min
         - 5.8 min
-        - 2 min
+        - none of its own
       * - step1 (2 edges, 2 samples and nominal)
         - 4.2 to 4.7 min
         - 4.5 to 5.0 min
         - 4.1 to 4.6 min
-        - 2 min
+        - 12 clocked periods a run
       * - step2 (2 edges, 2 samples and nominal)
         - 5.5 to 5.6 min
         - 5.7 to 5.9 min
         - 5.0 to 5.6 min
-        - 2 min
+        - 12 clocked periods a run
       * - offset1 (3 samples)
         - 1.6 min
         - 1.6 min
         - 1.5 min
-        - 2 min
+        - none of its own
       * - comp_offset (20 samples)
         - 18 s a sample
         - 18 s a sample
         - 17 s a sample
-        - 2 min
+        - none of its own
       * - stab1, stab2, noise1
         - 0.2 to 0.3 min
         - 0.2 to 0.3 min
         - 0.2 to 0.3 min
-        - 2 min
+        - none of its own
       * - clkgen
         - 0.5 min
         - 0.5 min
         - 0.5 min
-        - 2 min
+        - none of its own
       * - bootsw
         - under 0.1 min
         - under 0.1 min
         - under 0.1 min
-        - 2 min
+        - none of its own
+
+   Accepted time points a period of the dc bench, from scratch runs of the
+   +0.5 FS sample 1 decks that signoff sim writes, run whole (555 us, 138.75
+   periods with the start-up) with ngspice's rusage, three at once: 1,074 at
+   tt, 1,109 at ss and 1,006 at ff, in 21.0, 21.7 and 20.2 minutes of CPU,
+   with the sign-off's codes (0.000, 0.000 and 0.048 % FS). The budget of
+   the architecture (section 4.1) is at most 450 points a period and 10
+   CPU-minutes a dc run at every corner, at most 450 CPU-minutes for the
+   whole sign-off against about 758 here, and at most 90 minutes for
+   .ci/run against the 101.5 and 92.5 above. None of these is met;
+   run_time_caps in signoff/pending holds them.
 
    signoff starts the runs in the order of the rows, so the 21 dc runs come
    first and fill the eight cores for about 72 minutes; the other benches
@@ -387,7 +398,7 @@ Design notes
      32.8 s against 43.6 s on 27 us.
    - reltol 1e-4, which the latches need (3.5), costs 1.5 times reltol 1e-3.
 
-   The caps of 3 and 2 minutes are not met: a whole-modulator run needs at
+   The budget is not met at reltol 1e-4: a whole-modulator run needs at
    least about seventeen edge bursts a period for 136 periods, and the
    locked windows are not shortened.
 
